@@ -1,0 +1,28 @@
+# lasrc: make sim runs the oscillator at typical; make check runs the tests and the sign-off
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: sim check test signoff pending clean
+
+sim:
+	signoff sim signoff/lasrc.toml osc --corner typ
+
+check: test signoff pending
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$config || exit 1; \
+	  echo "$$config: $$(( $$(date +%s) - start )) s wall time"; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,121 @@
+* lasrc trim DAC, all codes at DC
+
+* supply and enable
+VDD vdd 0 {vdd}
+VEN en0 0 {vdd}
+REN en0 en 1k
+
+* reference through its source resistance
+VREF ref0 0 0.4
+RREF ref0 vref 1k
+
+* bias chain and DAC
+XOA vdd 0 en vfb vref vg lasrc_opamp
+XVI vdd 0 en vg vfb vhr ibc1 ibc2 vbd vbdc lasrc_vi
+XD vdd 0 en vbd vbdc trim0 trim1 trim2 trim3 trim4 trim5 trim6 ich lasrc_dac
+
+* comparator bias inputs, a diode-connected PMOS each
+XL1 ibc1 ibc1 vdd vdd sg13_lv_pmos w=4u l=1u
+XL2 ibc2 ibc2 vdd vdd sg13_lv_pmos w=4u l=1u
+
+* trim inputs through 1 kOhm
+VT0 tv0 0 0
+VT1 tv1 0 0
+VT2 tv2 0 0
+VT3 tv3 0 0
+VT4 tv4 0 0
+VT5 tv5 0 0
+VT6 tv6 0 0
+RT0 tv0 trim0 1k
+RT1 tv1 trim1 1k
+RT2 tv2 trim2 1k
+RT3 tv3 trim3 1k
+RT4 tv4 trim4 1k
+RT5 tv5 trim5 1k
+RT6 tv6 trim6 1k
+
+* output through a replica of the loop's PA (W 8 um, L 0.13 um, bulk at VDD) into 0 V
+XPA pd 0 ich vdd sg13_lv_pmos w=8u l=0.13u ng=4
+VPD pd 0 0
+
+.control
+shell rm -f dac_codes.txt
+op
+let vhi = v(vdd)
+set vh = "$&vhi"
+setplot const
+set marg = 1
+set ichtyp = 0
+let code = 0
+while code < 128
+  let bits = code
+  let k = 0
+  while k < 7
+    let lvl = (bits - 2 * floor(bits / 2)) * $vh
+    let bits = floor(bits / 2)
+    if k = 0
+      alter VT0 dc = lvl
+    end
+    if k = 1
+      alter VT1 dc = lvl
+    end
+    if k = 2
+      alter VT2 dc = lvl
+    end
+    if k = 3
+      alter VT3 dc = lvl
+    end
+    if k = 4
+      alter VT4 dc = lvl
+    end
+    if k = 5
+      alter VT5 dc = lvl
+    end
+    if k = 6
+      alter VT6 dc = lvl
+    end
+    let k = k + 1
+  end
+  op
+  let ich_a = i(vpd)
+  echo "$&code $&ich_a" >> dac_codes.txt
+  if code = 57
+    let ich_ua = ich_a * 1e6
+    set ichtyp = "$&ich_ua"
+  end
+
+  * margins |Vds| - |Vdsat| from the devices' own vdss (@-device values) for the
+  * unit and cascode of the base path, and of bit 6 when it is on; the steering
+  * switch is ohmic by design, and its drop is printed on its own
+  let m = $marg
+  let mu = v(vdd) - v(xd.db) - @n.xd.xb.nsg13_lv_pmos[vdss]
+  let mc = v(xd.db) - v(xd.sb) - @n.xd.xbc.nsg13_lv_pmos[vdss]
+  let mu6 = v(vdd) - v(xd.d6) - @n.xd.xu6_0.nsg13_lv_pmos[vdss]
+  let mc6 = v(xd.d6) - v(xd.s6) - @n.xd.xc6.nsg13_lv_pmos[vdss]
+  if mu < m
+    let m = mu
+  end
+  if mc < m
+    let m = mc
+  end
+  if code > 63
+    if mu6 < m
+      let m = mu6
+    end
+    if mc6 < m
+      let m = mc6
+    end
+  end
+  set marg = "$&m"
+  let code = code + 1
+end
+
+* code 127 is the last point: the switch drop there is the largest
+let margin_mv = $marg * 1e3
+let sw_drop_mv = (v(xd.sb) - v(ich)) * 1e3
+echo "ich_typ_ua = $ichtyp"
+print margin_mv
+print sw_drop_mv
+.endc
+
+.end

@@ -1,0 +1,38 @@
+"""Oscillator at the typical trim code: frequency, duty, start-up and switch non-overlap"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from lasrc import TYP_CODE, bench, measure  # noqa: E402
+
+SETTLE = 0.3e-6
+STOP = 1.0e-6
+START_STOP = 1.5e-6
+
+
+def figures(corner):
+    vdd = corner.vdd
+
+    # run from an operating point
+    gates = [("na.txt", f"v({bench.NODES['na']})"), ("nb.txt", f"v({bench.NODES['nb']})")]
+    waves = bench.run_clock(corner, "osc_run", TYP_CODE, vdd, STOP, extra_saves=[vector for _, vector in gates],
+                            extra_files=gates)
+    times, clock = waves["clk_out.txt"]
+    frequency = measure.frequency(times, clock, vdd / 2, start=SETTLE)
+    duty = measure.duty(times, clock, vdd / 2, start=SETTLE)
+    gate_times, gate_a = waves["na.txt"]
+    gap = measure.gap(gate_times, gate_a, waves["nb.txt"][1], bench.GATE_LEVEL)
+
+    # start from rest, EN rising
+    waves = bench.run_clock(corner, "osc_start", TYP_CODE, vdd, START_STOP, enable_at=bench.EN_AT)
+    times, clock = waves["clk_out.txt"]
+    first = measure.first_edge(times, clock, 0.1 * vdd, 0.9 * vdd, start=bench.EN_AT)
+
+    return {"freq_mhz": frequency / 1e6, "duty_pct": duty, "first_edge_ns": (first - bench.EN_AT) * 1e9,
+            "gap_ps": gap * 1e12}
+
+
+if __name__ == "__main__":
+    bench.serve(figures)

@@ -1,0 +1,42 @@
+* lasrc timing loop
+
+.subckt lasrc_loop VDD VSS EN ICH VHR IBC1 IBC2 CLK_OUT
+
+* timing capacitor, bottom plate (MINUS) on B
+XCT A B cap_cmim w=49.9u l=49.9u ; 3.73 pF: 16.0 MHz at 27.5 uA (code 57) with the loop's delays
+
+* estimated parasitics
+CPB B VSS 450f ; bottom plate to substrate, 12 % of the area capacitance
+CPA A VSS 20f ; top plate and plate wiring, about 60 um
+CWB B VSS 20f ; plate wiring, about 60 um
+CWI ICH VSS 30f ; ICH from the DAC, about 100 um
+CWV VHR VSS 25f ; VHR to both comparators, about 150 um
+CW1 IBC1 VSS 10f ; bias line, about 50 um
+CW2 IBC2 VSS 10f ; bias line, about 50 um
+
+* grounding switches
+* Ron*W is 0.70 kOhm*um (typ) to 0.85 (slow_cold) and the off leakage 6.8 nA/um at
+* fast_hot, 0.1 V below gate and bulk: 12 um gives a Ron term of 1.1 to 1.5 % of T
+* and at most 0.45 % of ICH of leakage.
+XNA A NA VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 ; product rule, see above
+XNB B NB VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 ; product rule, see above
+
+* steering switches, common gate
+XPA A PA ICH VDD sg13_lv_pmos w=8u l=0.13u ng=4 ; the DAC's assumed size, Vsg 0.45 to 0.7 V over corners
+XPB B PB ICH VDD sg13_lv_pmos w=8u l=0.13u ng=4 ; the DAC's assumed size, Vsg 0.45 to 0.7 V over corners
+
+* comparators, output falls as the plate passes VHR
+XCA VDD VSS VHR A IBC1 SETB lasrc_cmp
+XCB VDD VSS VHR B IBC2 RSTB lasrc_cmp
+
+XL VDD VSS EN SETB RSTB NA NB PA PB CLK_OUT lasrc_latch
+
+* standby: comparator bias lines to VDD, comparator outputs to VSS
+XSP1 IBC1 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; off while enabled
+XSP2 IBC2 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; off while enabled
+XSIN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XSIP ENB EN VDD VDD sg13_lv_pmos w=0.75u l=0.13u
+XSN1 SETB ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; weak, only holds an idle output
+XSN2 RSTB ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; weak, only holds an idle output
+
+.ends lasrc_loop

@@ -1,0 +1,39 @@
+* lasrc op-amp
+
+.subckt lasrc_opamp VDD VSS EN INP INN OUT
+
+* bias, 5 uA at typical: (VDD - Vsg) over 140 kOhm
+XPB vpb vpb VDD VDD sg13_lv_pmos w=4u l=1u
+XRB vpb rbl VSS rppd w=0.5u l=270u b=0
+XSB rbl EN VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* tail, 10 uA; W/L 8 keeps Vdsat near 0.1 V for 0.17 V of headroom at slow_cold
+XP5 tail vpb VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+
+* input pair, L 1 um, wide and with bulk at the tail so that the tail node stays
+* below 0.92 V at slow_cold with the inputs at 0.40 V
+XP1 na INN tail tail sg13_lv_pmos w=20u l=1u ng=4
+XP2 n1 INP tail tail sg13_lv_pmos w=20u l=1u ng=4
+
+* mirror load
+XN3 na na nsrc VSS sg13_lv_nmos w=1.5u l=1u
+XN4 n1 na nsrc VSS sg13_lv_nmos w=1.5u l=1u
+XSL nsrc EN VSS VSS sg13_lv_nmos w=4u l=0.13u
+
+* second stage, 10 uA; XN6 is twice the load device at twice its current
+XN6 OUT n1 n6s VSS sg13_lv_nmos w=3u l=1u
+XS6 n6s EN VSS VSS sg13_lv_nmos w=4u l=0.13u
+XP7 OUT vpb VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+
+* Miller compensation, 2.4 pF and about 13 kOhm: the V-to-I stage adds a gain of
+* about 4 inside the loop, so Cc sets 20 MHz of loop crossover with 70 to 80 degrees
+XCC n1 ncz cap_cmim w=40u l=40u
+XRZ ncz OUT VSS rppd w=0.5u l=25u b=0
+
+* power-down
+* n1 is held at VDD, not VSS, so that Cc starts near its operating voltage
+XQ1 vpb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XQ2 OUT EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XQ3 n1 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+
+.ends lasrc_opamp

@@ -1,0 +1,169 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from lasrc import measure
+from lasrc.measure import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def square(period_list, high_share, edge=100e-12, low=0.0, high=1.2, start=10e-9, step=20e-12):
+    """A clock with the given periods, high for high_share of each, with linear edges."""
+    corners = [(0.0, low), (start, low)]
+    time = start
+    for period in period_list:
+        up = time
+        down = time + high_share * period
+        corners += [(up + edge, high), (down, high), (down + edge, low)]
+        time += period
+        corners.append((time, low))
+    times, values = [], []
+    t = 0.0
+    index = 0
+    while t <= corners[-1][0]:
+        while corners[index + 1][0] < t:
+            index += 1
+        (t0, v0), (t1, v1) = corners[index], corners[index + 1]
+        values.append(v0 if t1 == t0 else v0 + (v1 - v0) * (t - t0) / (t1 - t0))
+        times.append(t)
+        t += step
+    return times, values
+
+
+def test_frequency_of_a_16_mhz_clock():
+    times, values = square([62.5e-9] * 12, 0.5)
+    assert measure.frequency(times, values, 0.6) == pytest.approx(16e6, rel=1e-5)
+
+
+def test_frequency_is_not_half_or_double():
+    times, values = square([125e-9] * 6, 0.5)
+    assert measure.frequency(times, values, 0.6) == pytest.approx(8e6, rel=1e-5)
+
+
+def test_duty_tells_high_from_low():
+    times, values = square([62.5e-9] * 10, 0.4)
+    assert measure.duty(times, values, 0.6) == pytest.approx(40.0, abs=0.05)
+    inverted = [1.2 - value for value in values]
+    assert measure.duty(times, inverted, 0.6) == pytest.approx(60.0, abs=0.05)
+
+
+def test_start_skips_early_edges():
+    times, values = square([100e-9] * 3 + [62.5e-9] * 8, 0.5)
+    assert measure.frequency(times, values, 0.6, start=300e-9) == pytest.approx(16e6, rel=1e-5)
+
+
+def test_period_jitter_of_alternating_periods():
+    periods = [60e-9, 65e-9] * 8
+    times, values = square(periods, 0.5, step=10e-12)
+    mean = sum(periods[:15]) / 15
+    expected = math.sqrt(sum((p - mean) ** 2 for p in periods[:15]) / 14)
+    assert measure.period_jitter(times, values, 0.6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_period_jitter_of_a_clean_clock_is_small():
+    times, values = square([62.5e-9] * 10, 0.5)
+    assert measure.period_jitter(times, values, 0.6) < 1e-13
+
+
+def test_crossings_by_edge():
+    times, values = square([62.5e-9] * 2, 0.5, edge=100e-12, start=10e-9)
+    rises = measure.crossings(times, values, 0.6, "rise")
+    falls = measure.crossings(times, values, 0.6, "fall")
+    assert rises[0] == pytest.approx(10.05e-9, abs=1e-12)
+    assert falls[0] == pytest.approx(10e-9 + 31.25e-9 + 50e-12, abs=1e-12)
+    with pytest.raises(MeasurementError):
+        measure.crossings(times, values, 0.6, "up")
+
+
+def test_first_edge_needs_a_full_swing():
+    times = [0, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9, 6e-9]
+    values = [0.6, 0.7, 1.0, 0.1, 0.5, 1.2, 1.2]
+    assert measure.first_edge(times, values, 0.12, 1.08) == pytest.approx(4e-9 + 0.58 / 0.7 * 1e-9)
+    with pytest.raises(MeasurementError):
+        measure.first_edge(times, [0.5] * 7, 0.12, 1.08)
+
+
+def test_first_edge_falling_and_start():
+    times = [0, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9]
+    values = [1.2, 1.2, 0.7, 0.0, 0.0, 1.2]
+    assert measure.first_edge(times, values, 0.12, 1.08) == pytest.approx(2e-9 + 0.58 / 0.7 * 1e-9)
+    assert measure.first_edge(times, values, 0.12, 1.08, start=3e-9) == pytest.approx(4e-9 + 1.08 / 1.2 * 1e-9)
+
+
+def pwl(corners, times):
+    values, index = [], 0
+    for t in times:
+        while index + 1 < len(corners) - 1 and corners[index + 1][0] < t:
+            index += 1
+        (t0, v0), (t1, v1) = corners[index], corners[index + 1]
+        values.append(v0 + (v1 - v0) * min(1.0, max(0.0, (t - t0) / (t1 - t0))))
+    return values
+
+
+def drives(first_gap, second_gap, half=31.25e-9, edge=50e-12, step=5e-12):
+    """Two gate drives that hand over in turn, measured at mid-swing: A falls, B rises first_gap
+    later; B falls, A rises second_gap later."""
+    a, b = [(0.0, 1.2)], [(0.0, 0.0)]
+    for cycle in range(2):
+        base = 2 * half * cycle
+        a_falls, b_falls = base + half, base + 2 * half
+        a += [(a_falls - edge / 2, 1.2), (a_falls + edge / 2, 0.0)]
+        b += [(a_falls + first_gap - edge / 2, 0.0), (a_falls + first_gap + edge / 2, 1.2)]
+        b += [(b_falls - edge / 2, 1.2), (b_falls + edge / 2, 0.0)]
+        a += [(b_falls + second_gap - edge / 2, 0.0), (b_falls + second_gap + edge / 2, 1.2)]
+    a.append((5 * half, 1.2))
+    b.append((5 * half, 0.0))
+    times = [n * step for n in range(int(4.5 * half / step))]
+    return times, pwl(a, times), pwl(b, times)
+
+
+def test_gap_takes_the_smaller_side_in_both_orders():
+    times, a, b = drives(100e-12, 300e-12)
+    small_first = measure.gap(times, a, b, 0.6)
+    times, a, b = drives(300e-12, 100e-12)
+    small_second = measure.gap(times, a, b, 0.6)
+    assert small_first == pytest.approx(100e-12, abs=2e-12)
+    assert small_second == pytest.approx(100e-12, abs=2e-12)
+
+
+def test_gap_is_negative_on_overlap():
+    times, a, b = drives(-300e-12, 200e-12)
+    assert measure.gap(times, a, b, 0.6) == pytest.approx(-300e-12, abs=2e-12)
+
+
+def test_read_waveform_round_trip(tmp_path):
+    path = tmp_path / "clock.txt"
+    times, values = square([62.5e-9] * 4, 0.5)
+    path.write_text("".join(f" {t:.6e}  {v:.6e}\n" for t, v in zip(times, values)))
+    read = measure.read_waveform(path)
+    assert measure.frequency(*read, 0.6) == pytest.approx(16e6, rel=1e-4)
+
+
+@pytest.mark.parametrize("name", ["empty.txt", "garbled.txt", "ragged.txt", "backwards.txt", "nan.txt"])
+def test_bad_waveforms_fail(name):
+    with pytest.raises(MeasurementError):
+        measure.read_waveform(CASES / name)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        measure.read_waveform(tmp_path / "absent.txt")
+
+
+def test_a_flat_line_has_no_frequency():
+    times = [i * 1e-9 for i in range(100)]
+    with pytest.raises(MeasurementError):
+        measure.frequency(times, [0.0] * 100, 0.6)
+    with pytest.raises(MeasurementError):
+        measure.duty(times, [1.2] * 100, 0.6)
+
+
+def test_average_of_a_known_clock():
+    times, values = square([62.5e-9] * 6, 0.25, edge=1e-15, step=1e-10)
+    assert measure.average(times, values, 10e-9, 10e-9 + 5 * 62.5e-9) == pytest.approx(0.3, rel=2e-3)
+    with pytest.raises(MeasurementError):
+        measure.average(times, values, 0.0, 1.0)
+    with pytest.raises(MeasurementError):
+        measure.average(times, values, 20e-9, 10e-9)

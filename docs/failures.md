@@ -1,0 +1,125 @@
+# Design failures
+
+Each failure met while the design was built, with its cause and its fix. Figures name the run
+that showed them.
+
+## PA replica in the V-to-I master branch
+
+What failed: the plan put a replica of the steering switch PA between the master's cascode and
+the rppd string, so that master and DAC drains would match. At slow_cold this needs VFB (0.40 V)
+plus the replica's Vsg (about 0.75 V), 1.15 V, above the 1.08 V supply, before the master and its
+cascode get any headroom (hand calculation from the kit's PMOS curves at ss and -40 C).
+
+Cause: PA works as a common-gate device with its gate at VSS, so its source sits a full Vsg above
+its drain, and the master branch ends at 0.40 V rather than near 0 V as the plates do.
+
+Fix: the replica moved to the DAC master's branch in lasrc_vi, which ends in an NMOS sink near
+VSS, so the DAC master's cascode drain sits where ICH sits. The V-to-I master keeps its master
+and cascode only; both it and the DAC units are cascoded, so their own drains do not move.
+
+## Untrimmed frequency low at the typical trim code
+
+What failed: the first whole-oscillator run (`signoff sim signoff/lasrc.toml osc --corner typ`)
+gave 14.89 MHz at code 57, below the 15.68 MHz floor of osc_typ.
+
+Cause: the timing capacitor was sized from T = 4 CT VHR / ICH alone; the comparator and driver
+delays, the Ron drop and the bottom-plate capacitance of CT lengthen the period by about 7%.
+
+Fix: CT was set to 3.73 pF (49.9 um square) for the measured 27.5 uA at code 57; the same run
+then gave 16.01 MHz.
+
+## DAC bias line too slow to settle
+
+What failed: VBD, loaded by every unit gate of the DAC (about 55 pF with the base and master drawn
+like the units), settled far beyond 0.4 us at slow_cold with a 10 uA master (bias-chain start-up
+transients at slow_cold, run by hand). A W2/L10 unit alone has a settling floor of about 85 ns.
+
+Cause: long-channel devices are slow for their current, and the base and master carried most of
+the gate area while needing no matching.
+
+Fix: base and master were built from W1/L2 fingers at the units' current density (a tenth of the
+gate area; ICH(57)/Iref moved 0.10% from -40 to 85 C at typical), the master current raised to
+20 uA, and a start-up boost added: for about 250 ns after EN a fourfold diode at the master's
+current density drives VBD through a transmission gate. VBD then settled, with ICH within 1%, in
+272 ns at typ and 384 ns at slow_cold.
+
+## Start-up boost errors
+
+What failed: the boost first landed VBD 10% off, and its turn-off kicked VBD by 5 to 9%.
+
+Cause: the boost diode was built from wide fingers, which behave unlike the master's narrow ones;
+it was switched at its source, whose charge then dumped into VBD; and its current sink shared the
+NMOS bias lines, so switching it dipped every sink.
+
+Fix: W1 fingers like the master, a node of its own behind a transmission gate (widened to 40 um,
+since at slow_cold its gate drive is only about 0.5 V), and bias lines of its own.
+
+## ICH drifting with temperature
+
+What failed: ICH(57)/Iref moved 1% from 27 to 85 C at typical.
+
+Cause: the cascode of the wide-swing NMOS reference left saturation when hot.
+
+Fix: a plain diode reference with the sink cascodes biased by a stacked diode pair; the ratio then
+moved 0.10% over -40 to 85 C.
+
+## Power-down transients stopped
+
+What failed: ngspice stopped with 'timestep too small' on EN falling.
+
+Cause: several DAC nodes floated between off devices.
+
+Fix: clamps to VSS on every DAC branch node, ICH and the dump node, with L = 0.13 um, since
+long-channel clamps leaked 7% of bit 0 at fast_hot.
+
+## Op-amp ringing
+
+What failed: the V-to-I loop oscillated with a 5 kOhm nulling resistor, and had 44 degrees of
+phase margin with 1.4 pF of Miller capacitance.
+
+Cause: the V-to-I stage adds a gain of about 4 inside the loop.
+
+Fix: 2.4 pF with about 13 kOhm; the loop bench gave 77 degrees at typ, 80 at slow_cold and 70 at
+fast_hot.
+
+## Comparator trip level moving with supply
+
+What failed: early comparators moved their trip level by 3 to 5 mV from 1.08 to 1.32 V.
+
+Cause: the conversion to a single-ended signal came early in the chain, where supply moves the
+two sides unequally.
+
+Fix: the chain stays symmetric until the push-pull output; the trip then moved 0.14 mV.
+
+## Start-up timer spread
+
+What failed: a Schmitt-trigger hold timer spread its release by 1.76 times between corners.
+
+Cause: its thresholds move with the corner as the RC does.
+
+Fix: an rppd and cap_cmim RC (0.52 us) into a detector with a strong PMOS and a weak NMOS, which
+trips near VDD - |Vtp|; the hold released 478 to 519 ns after EN over the three corners.
+
+## Comparator speed, current and offset (open)
+
+What failed: the comparator delay is 1.09 ns at typ against the plan's 0.8 ns, its delay moves
+72 ps over supply against 40 ps, it draws about 110 uA against 90 uA, and its offset is 10.7 mV
+(1 sigma, 16 seeds), which with two comparators is about 7.6% of frequency before trim.
+
+Cause: four gain stages, each costing 0.15 to 0.4 ns at this current; stage currents that rise
+with supply; small first-stage loads.
+
+Fix: not yet. The comparator_delay row stands in signoff/pending, and the offset's share of the
+trim reach is listed there too.
+
+## Whole-oscillator transients stopping at fast_hot
+
+What failed: in the first full `signoff run`, the start-up run of the osc bench at fast_hot
+stopped at 1.12 us and a supply run at fast_hot and 1.32 V stopped at 61 ns, both with 'timestep
+too small' at node vdd.
+
+Cause: the integration method. With Gear's method ngspice cut the step to nothing at an
+edge; the same decks ran through with the trapezoidal rule, and also with half the maximum step.
+
+Fix: the whole-oscillator decks of the command benches use the trapezoidal rule
+(lasrc/bench.py). The bench supply also got 100 pF of decoupling beside the macro, as on a chip.
