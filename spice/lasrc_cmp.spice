@@ -35,7 +35,7 @@ XM12X E2 E1 VSS VSS sg13_lv_nmos w=0.51u l=0.25u ng=1 ; 0.85 of the diode, sets 
 * push-pull output
 * The stages before are symmetric, so a supply step moves both sides alike; only
 * this stage converts to one end, so its two currents are sized equal at balance.
-XOP OUT P1 VDD VDD sg13_lv_pmos w=0.54u l=0.13u ng=1 ; 0.57 of the P-node current
-XON OUT E2 VSS VSS sg13_lv_nmos w=0.3u l=0.25u ng=1 m=2 ; 0.54 of the E-node current, the same
+XOP OUT P1 VDD VDD sg13_lv_pmos w=1.62u l=0.13u ng=1 ; 1.7 of the P-node current, drives the latch gates directly
+XON OUT E2 VSS VSS sg13_lv_nmos w=0.3u l=0.25u ng=1 m=6 ; 3x the E-node diode, the same current
 
 .ends lasrc_cmp

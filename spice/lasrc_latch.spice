@@ -26,37 +26,27 @@ XH1P HOLDB TS VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 XH2N HOLD HOLDB VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 XH2P HOLD HOLDB VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 
-* set input
-* The NOR keeps an undriven comparator output from drawing current in standby.
-XS1N SET SETB VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-XS2N SET HOLD VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-XS1P SX SETB VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-XS2P SET HOLD SX VDD sg13_lv_pmos w=1.12u l=0.13u
-XS3N SETBG SET VSS VSS sg13_lv_nmos w=1u l=0.13u ; drives the latch and two gates
-XS3P SETBG SET VDD VDD sg13_lv_pmos w=1.5u l=0.13u ; drives the latch and two gates
-
-* reset input
-XR1N RST RSTB VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-XR2N RST HOLD VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-XR1P RX RSTB VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-XR2P RST HOLD RX VDD sg13_lv_pmos w=1.12u l=0.13u
-XR3N RSTBG RST VSS VSS sg13_lv_nmos w=1u l=0.13u ; drives the latch and two gates
-XR3P RSTBG RST VDD VDD sg13_lv_pmos w=1.5u l=0.13u ; drives the latch and two gates
-
-* NAND latch, Q = NAND(SETBG, QB, VDD), QB = NAND(RSTBG, Q, HOLDB)
-* The tied third input of Q gives both sides the same delay.
-XQ1P Q SETBG VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-XQ2P Q QB VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-XQ3P Q VDD VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-XQ1N Q SETBG Q1 VSS sg13_lv_nmos w=0.74u l=0.13u
+* latch, the inputs gated by HOLD inside each half
+* Q = NOT((SETB or HOLD) and QB and VDD), QB = NOT((RSTB or HOLD) and Q and HOLDB):
+* one stage from a comparator to the latch; the tied input of Q gives both
+* sides the same stack. An undriven comparator output sits at VSS in standby,
+* a full-rail level, so no gate draws current.
+XQ1N Q SETB Q1 VSS sg13_lv_nmos w=0.74u l=0.13u
+XQ4N Q HOLD Q1 VSS sg13_lv_nmos w=0.74u l=0.13u
 XQ2N Q1 QB Q2 VSS sg13_lv_nmos w=0.74u l=0.13u
 XQ3N Q2 VDD VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-XB1P QB RSTBG VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-XB2P QB Q VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-XB3P QB HOLDB VDD VDD sg13_lv_pmos w=1.12u l=0.13u
-XB1N QB RSTBG B1 VSS sg13_lv_nmos w=0.74u l=0.13u
+XQ1P Q SETB QX VDD sg13_lv_pmos w=2.24u l=0.13u ; 2x unit for the two-high stack
+XQ4P QX HOLD VDD VDD sg13_lv_pmos w=2.24u l=0.13u ; 2x unit for the two-high stack
+XQ2P Q QB VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XQ3P Q VDD VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XB1N QB RSTB B1 VSS sg13_lv_nmos w=0.74u l=0.13u
+XB4N QB HOLD B1 VSS sg13_lv_nmos w=0.74u l=0.13u
 XB2N B1 Q B2 VSS sg13_lv_nmos w=0.74u l=0.13u
 XB3N B2 HOLDB VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XB1P QB RSTB BX VDD sg13_lv_pmos w=2.24u l=0.13u ; 2x unit for the two-high stack
+XB4P BX HOLD VDD VDD sg13_lv_pmos w=2.24u l=0.13u ; 2x unit for the two-high stack
+XB2P QB Q VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XB3P QB HOLDB VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 
 * switch gate senses, half-size inverters
 XV1N NAN NA VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -71,11 +61,11 @@ XV4P PBN PB VDD VDD sg13_lv_pmos w=0.75u l=0.13u
 * NA: on for Q once NB is off, off at once on a reset; on in hold
 XA1N NAX Q AY1 VSS sg13_lv_nmos w=1.5u l=0.13u ; 2x unit for the three-high stack
 XA2N AY1 NBN AY2 VSS sg13_lv_nmos w=1.5u l=0.13u
-XA3N AY2 RSTBG VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XA3N AY2 RSTB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 XA4N NAX HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XA1P AZ Q VDD VDD sg13_lv_pmos w=2u l=0.13u ; 2x unit for the two-high stack
 XA2P AZ NBN VDD VDD sg13_lv_pmos w=2u l=0.13u
-XA3P AZ RSTBG VDD VDD sg13_lv_pmos w=2u l=0.13u
+XA3P AZ RSTB VDD VDD sg13_lv_pmos w=2u l=0.13u
 XA4P NAX HOLD AZ VDD sg13_lv_pmos w=2u l=0.13u
 XA5N NA NAX VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ; 12 um switch gate, about 30 fF
 XA5P NA NAX VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; 12 um switch gate, about 30 fF
@@ -83,11 +73,11 @@ XA5P NA NAX VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; 12 um switch gate, about 30
 * NB: on for QB once NA is off, off at once on a set; on in hold
 XF1N NBX QB FY1 VSS sg13_lv_nmos w=1.5u l=0.13u
 XF2N FY1 NAN FY2 VSS sg13_lv_nmos w=1.5u l=0.13u
-XF3N FY2 SETBG VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XF3N FY2 SETB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 XF4N NBX HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XF1P FZ QB VDD VDD sg13_lv_pmos w=2u l=0.13u
 XF2P FZ NAN VDD VDD sg13_lv_pmos w=2u l=0.13u
-XF3P FZ SETBG VDD VDD sg13_lv_pmos w=2u l=0.13u
+XF3P FZ SETB VDD VDD sg13_lv_pmos w=2u l=0.13u
 XF4P NBX HOLD FZ VDD sg13_lv_pmos w=2u l=0.13u
 XF5N NB NBX VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ; 12 um switch gate, about 30 fF
 XF5P NB NBX VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; 12 um switch gate, about 30 fF
@@ -95,11 +85,11 @@ XF5P NB NBX VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; 12 um switch gate, about 30
 * PA (low is on): on at once on a reset, off for Q once PB is on; on in hold
 XC1N PAX Q CY1 VSS sg13_lv_nmos w=1.5u l=0.13u
 XC2N CY1 PBN CY2 VSS sg13_lv_nmos w=1.5u l=0.13u
-XC3N CY2 RSTBG CY3 VSS sg13_lv_nmos w=1.5u l=0.13u
+XC3N CY2 RSTB CY3 VSS sg13_lv_nmos w=1.5u l=0.13u
 XC4N CY3 HOLDB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 XC1P PAX Q VDD VDD sg13_lv_pmos w=1u l=0.13u
 XC2P PAX PBN VDD VDD sg13_lv_pmos w=1u l=0.13u
-XC3P PAX RSTBG VDD VDD sg13_lv_pmos w=1u l=0.13u
+XC3P PAX RSTB VDD VDD sg13_lv_pmos w=1u l=0.13u
 XC4P PAX HOLDB VDD VDD sg13_lv_pmos w=1u l=0.13u
 XC5N PA PAX VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2 ; 8 um switch gate, about 20 fF
 XC5P PA PAX VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; 8 um switch gate, about 20 fF
@@ -107,11 +97,11 @@ XC5P PA PAX VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; 8 um switch gate, about 20 
 * PB (low is on): on at once on a set, off for QB once PA is on; off in hold
 XD1N PBX QB DY1 VSS sg13_lv_nmos w=1.5u l=0.13u
 XD2N DY1 PAN DY2 VSS sg13_lv_nmos w=1.5u l=0.13u
-XD3N DY2 SETBG VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XD3N DY2 SETB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 XD4N PBX HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XD1P DZ QB VDD VDD sg13_lv_pmos w=2u l=0.13u
 XD2P DZ PAN VDD VDD sg13_lv_pmos w=2u l=0.13u
-XD3P DZ SETBG VDD VDD sg13_lv_pmos w=2u l=0.13u
+XD3P DZ SETB VDD VDD sg13_lv_pmos w=2u l=0.13u
 XD4P PBX HOLD DZ VDD sg13_lv_pmos w=2u l=0.13u
 XD5N PB PBX VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2 ; 8 um switch gate, about 20 fF
 XD5P PB PBX VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; 8 um switch gate, about 20 fF

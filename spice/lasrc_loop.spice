@@ -3,10 +3,10 @@
 .subckt lasrc_loop VDD VSS EN ICH VHR IBC1 IBC2 CLK_OUT
 
 * timing capacitor, bottom plate (MINUS) on B
-XCT A B cap_cmim w=49.9u l=49.9u ; 3.73 pF: 16.0 MHz at 27.5 uA (code 57) with the loop's delays
+XCT A B cap_cmim w=49.5u l=49.5u ; 3.67 pF: 16.0 MHz at 27.5 uA (code 57) with the loop's delays
 
 * estimated parasitics
-CPB B VSS 450f ; bottom plate to substrate, 12 % of the area capacitance
+CPB B VSS 440f ; bottom plate to substrate, 12 % of the area capacitance
 CPA A VSS 20f ; top plate and plate wiring, about 60 um
 CWB B VSS 20f ; plate wiring, about 60 um
 CWI ICH VSS 30f ; ICH from the DAC, about 100 um

@@ -123,3 +123,21 @@ edge; the same decks ran through with the trapezoidal rule, and also with half t
 
 Fix: the whole-oscillator decks of the command benches use the trapezoidal rule
 (lasrc/bench.py). The bench supply also got 100 pF of decoupling beside the macro, as on a chip.
+
+## Supply sensitivity of the timing loop (open)
+
+What failed: in the first full `signoff run`, the frequency at the trimmed code moved -1.10% at
+1.08 V and +0.80% at 1.32 V at slow_cold, and -0.77% and +0.57% at typ, against +-0.75%.
+
+Cause: the comparator and switch-driver delays, about 5% of the period, fall as the supply rises;
+the driver delay alone went from 0.74 to 0.49 ns over 1.08 to 1.32 V at typ (loopcell bench).
+
+Fix, second attempt: the latch takes SETB and RSTB straight from the comparators, with the start-up
+hold folded into its NAND gates, which removes two gates from the path to the switch gates; the
+comparator's output stage was made three times wider to drive the latch and drivers directly,
+and CT was set to 3.67 pF to re-centre. With the output stage at its old size the comparator
+became 0.44 ns slower per edge, since a slow edge on SETB slowed every gate it fed. Hand runs
+of `signoff sim` then gave -0.59% and +0.44% at typ, and -0.82% and +0.63% at slow_cold: typ
+met, slow_cold at 1.08 V still short, and the comparator delay rose from 1.09 to 1.23 ns at typ.
+The next step is a comparator whose delay is smaller or flat over supply, or the separate rail
+for the switch drivers that the plan names as its fallback.
