@@ -3,14 +3,17 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check test signoff pending clean
+.PHONY: sim check requirements test signoff pending clean
 
 sim:
 	signoff sim signoff/lasrc.toml osc --corner typ
 
 check: test signoff pending
 
-test:
+requirements:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: requirements
 	$(PYTHON) -m pytest -q tests
 
 signoff:

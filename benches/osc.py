@@ -17,13 +17,17 @@ def figures(corner):
 
     # run from an operating point
     gates = [("na.txt", f"v({bench.NODES['na']})"), ("nb.txt", f"v({bench.NODES['nb']})")]
-    waves = bench.run_clock(corner, "osc_run", TYP_CODE, vdd, STOP, extra_saves=[vector for _, vector in gates],
-                            extra_files=gates)
+    margins = [(f"margin_{name}.txt", f"margin_{name}") for name in bench.DAC_MARGINS]
+    waves = bench.run_clock(corner, "osc_run", TYP_CODE, vdd, STOP,
+                            extra_saves=[vector for _, vector in gates] + bench.DAC_MARGIN_SAVES,
+                            extra_files=gates + margins,
+                            vectors={f"margin_{name}": expression for name, expression in bench.DAC_MARGINS.items()})
     times, clock = waves["clk_out.txt"]
     frequency = measure.frequency(times, clock, vdd / 2, start=SETTLE)
     duty = measure.duty(times, clock, vdd / 2, start=SETTLE)
     gate_times, gate_a = waves["na.txt"]
     gap = measure.gap(gate_times, gate_a, waves["nb.txt"][1], bench.GATE_LEVEL)
+    margin = min(measure.minimum(*waves[file], start=SETTLE) for file, _ in margins)
 
     # start from rest, EN rising
     waves = bench.run_clock(corner, "osc_start", TYP_CODE, vdd, START_STOP, enable_at=bench.EN_AT)
@@ -31,7 +35,7 @@ def figures(corner):
     first = measure.first_edge(times, clock, 0.1 * vdd, 0.9 * vdd, start=bench.EN_AT)
 
     return {"freq_mhz": frequency / 1e6, "duty_pct": duty, "first_edge_ns": (first - bench.EN_AT) * 1e9,
-            "gap_ps": gap * 1e12}
+            "gap_ps": gap * 1e12, "dac_margin_mv": margin * 1e3}
 
 
 if __name__ == "__main__":

@@ -18,6 +18,14 @@ START_STATE = {"xdut.xloop.xl.t": "{vdd}", "xdut.xloop.xl.q": 0, "xdut.xloop.xl.
 NODES = {"na": "xdut.xloop.na", "nb": "xdut.xloop.nb"}
 GATE_LEVEL = 0.3
 
+# Saturation margins |Vds| - |Vdsat| of the DAC's base unit and its cascode, the always-on stack
+DAC_MARGINS = {
+    "unit": "v(vdd) - v(xdut.xdac.db) - @n.xdut.xdac.xb.nsg13_lv_pmos[vdss]",
+    "cascode": "v(xdut.xdac.db) - v(xdut.xdac.sb) - @n.xdut.xdac.xbc.nsg13_lv_pmos[vdss]",
+}
+DAC_MARGIN_SAVES = ["v(vdd)", "v(xdut.xdac.db)", "v(xdut.xdac.sb)", "@n.xdut.xdac.xb.nsg13_lv_pmos[vdss]",
+                    "@n.xdut.xdac.xbc.nsg13_lv_pmos[vdss]"]
+
 
 def trim_bits(code):
     if not 0 <= code <= 127:
@@ -55,7 +63,7 @@ def stimulus(code, vdd, enable_at=None):
     return lines
 
 
-def transient(stop, step="0.2n", saves=(), files=(), start_from_rest=False, state=None):
+def transient(stop, step="0.2n", saves=(), files=(), start_from_rest=False, state=None, vectors=None):
     """A transient with its waveforms written one per file. From an operating point unless the run
     starts from rest, with the latch state given by .ic."""
     # Gear stopped twice in the whole-oscillator runs with 'timestep too small' at node vdd
@@ -65,16 +73,19 @@ def transient(stop, step="0.2n", saves=(), files=(), start_from_rest=False, stat
         lines += [f".ic v({node})={value}" for node, value in (state or START_STATE).items()]
     lines += [".save " + " ".join(saves), ".control", "set wr_singlescale", "set wr_vecnames=0"]
     lines.append(f"tran {step} {stop:.4g}" + (" uic" if start_from_rest else ""))
+    lines += [f"let {name} = {expression}" for name, expression in (vectors or {}).items()]
     lines += [f"wrdata {name} {vector}" for name, vector in files]
     lines += [".endc"]
     return lines
 
 
-def run_clock(corner, name, code, vdd, stop, temp=None, enable_at=None, extra_saves=(), extra_files=()):
-    """Run the whole oscillator at code and return {file name: (times, values)}."""
+def run_clock(corner, name, code, vdd, stop, temp=None, enable_at=None, extra_saves=(), extra_files=(), vectors=None):
+    """Run the whole oscillator at code and return {file name: (times, values)}. Vectors are
+    computed after the run, for extra files to write."""
     files = [("clk_out.txt", "v(clk_out)"), ("supply.txt", "i(Vsupply)")] + list(extra_files)
     saves = ["v(clk_out)", "i(Vsupply)"] + list(extra_saves)
-    body = stimulus(code, vdd, enable_at) + transient(stop, saves=saves, files=files, start_from_rest=enable_at is not None)
+    body = stimulus(code, vdd, enable_at) + transient(stop, saves=saves, files=files, start_from_rest=enable_at is not None,
+                                                      vectors=vectors)
     spice.run(corner, name, "\n".join(body), temp=temp)
     return {file: measure.read_waveform(corner.folder / file) for file, _ in files}
 

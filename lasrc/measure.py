@@ -118,6 +118,15 @@ def average(times, values, start, stop):
     return total / (stop - start)
 
 
+def minimum(times, values, start=0.0):
+    """Least sample of the waveform at or after start."""
+    check_waveform(times, values)
+    found = [value for time, value in zip(times, values) if time >= start]
+    if not found:
+        raise MeasurementError(f"waveform ends before {start} s")
+    return min(found)
+
+
 def first_edge(times, values, low, high, start=0.0):
     """Time of the first full-swing edge after start, rising or falling: the first crossing of high
     after the waveform has been at or below low, or of low after it has been at or above high."""

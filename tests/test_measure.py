@@ -167,3 +167,12 @@ def test_average_of_a_known_clock():
         measure.average(times, values, 0.0, 1.0)
     with pytest.raises(MeasurementError):
         measure.average(times, values, 20e-9, 10e-9)
+
+
+def test_minimum_after_start_in_both_orders():
+    times = [0.0, 1e-9, 2e-9, 3e-9]
+    assert measure.minimum(times, [0.05, 0.3, 0.1, 0.2], start=1e-9) == 0.1
+    assert measure.minimum(times, [0.05, 0.1, 0.3, 0.2], start=1e-9) == 0.1
+    assert measure.minimum(times, [0.05, 0.1, 0.3, 0.2]) == 0.05
+    with pytest.raises(MeasurementError):
+        measure.minimum(times, [0.05, 0.1, 0.3, 0.2], start=4e-9)

@@ -30,7 +30,22 @@ EN ----------------------------------------------------------> [lasrc_loop: CT, 
 | lasrc_cmp | spice/lasrc_cmp.spice | PMOS-input comparator with push-pull output |
 | lasrc_latch | spice/lasrc_latch.spice | NAND SR latch, start-up hold, switch drivers, output buffer |
 
-The typical trim code is 57 (`TYP_CODE` in lasrc/__init__.py): the typical corner sits near
+## Design values
+
+| quantity | value | set by |
+|---|---|---|
+| VREF, Iref | 0.40 V, 20 uA | bench reference through 1 kOhm, R1 + R2 = 20 kOhm of rppd |
+| VHR | 0.100 V | R2 = 5 kOhm, one of four equal rppd segments |
+| CT | 3.67 pF, one cap_cmim 49.5 um square | centres the typical corner at the typical trim code |
+| DAC unit | W 2 um, L 10 um, about 114 nA | one instance a unit; Iref / 175 |
+| ICH | (180 + code) units, 27.5 uA at code 57 | base of 180 units and bits of 1 to 64 |
+| NA, NB | W 12 um, L 0.13 um | Ron term at most 2% of T, off leakage at most 0.5% of ICH |
+| PA, PB | W 8 um, L 0.13 um, bulk at VDD | common-gate steering, modest Vsg for the DAC's headroom |
+| comparators | PMOS pair, 40 uA tail from 10 uA of IBC | gain at least 400 |
+| start-up hold | 0.52 us rppd and cap_cmim timer | releases after the bias has settled |
+
+The typical trim code is 57 (`typ_code` in spice/lasrc_code.spice, which every
+simulation includes and lasrc/__init__.py reads): the typical corner sits near
 16 MHz there before trim, with room for the slow and fast corners on either side.
 
 ## Pins
@@ -45,7 +60,53 @@ The typical trim code is 57 (`TYP_CODE` in lasrc/__init__.py): the typical corne
 
 ## Results
 
-RESULTS_TABLE
+The table is `spec/table.md` of `signoff run signoff/lasrc.toml` in the CI run (`bash .ci/run`
+on a clean clone, 8 cores, 2026-12-24). Every figure comes from the schematic netlists with
+estimated wire loads; nothing is drawn yet. Rows marked missed or not measured stand in
+`signoff/pending` with their reasons, so the run ends SIGNOFF OPEN, not SIGNOFF PASS.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Frequency at the typical trim code, typical corner | at least 15.68, at most 16.32 | 16.028 | MHz | typ | met on the schematic |
+| Frequency at the typical trim code at every corner, within the trim's reach of 16 MHz | at least 12, at most 21 | 13.387 | MHz | slow_cold | met on the schematic |
+| Trimmed frequency error at 27 C and 1.2 V, each process corner | at least -0.4, at most 0.4 | 0.17526 | % | typ temp=27 vdd=1.2 | met on the schematic |
+| Drift from the 27 C trim over -40 to 85 C at 1.2 V | at least -3, at most 3 | -1.3852 | % | slow_cold temp=85 vdd=1.2 | met on the schematic |
+| Drift from the 27 C trim over -40 to 85 C at 1.2 V (stretch) | at least -1.5, at most 1.5 | -1.3852 | % | slow_cold temp=85 vdd=1.2 | met on the schematic (stretch) |
+| Frequency change over 1.08 to 1.32 V at 27 C, at the trimmed code | at least -0.75, at most 0.75 | -0.81877 | % | slow_cold temp=27 vdd=1.08 | missed on the schematic |
+| Trim DAC before trim: smallest step, every corner | at least 0 | 0.99405 | LSB | fast_hot | met on the schematic |
+| Trim DAC before trim: largest \|DNL\|, every corner | at most 0.5 | 0.030807 | LSB | fast_hot | met on the schematic |
+| Trim DAC before trim: largest step as a share of frequency, every corner | at most 0.6 | 0.5678 | % | slow_cold | met on the schematic |
+| Trim DAC, 20-seed mismatch: smallest step | at least 0 | 0.85557 | LSB | typ sample 19 | met on the schematic |
+| Trim DAC, 20-seed mismatch: largest \|DNL\| | at most 0.5 | 0.14443 | LSB | typ sample 19 | met on the schematic |
+| Trim DAC, 20-seed mismatch: largest step as a share of frequency | at most 0.6 | 0.56713 | % | typ sample 5 | met on the schematic |
+| Trim reach below nominal: f(code 0) / f(typical trim code) - 1 | at most -20 | -21.83 | % | fast_hot | met on the schematic |
+| Trim reach above nominal: f(code 127) / f(typical trim code) - 1 | at least 20 | 25.984 | % | fast_hot | met on the schematic |
+| Output duty cycle, every corner | at least 47, at most 53 | 51.851 | % | slow_cold | met on the schematic |
+| First full-swing output edge after enable, every corner | at most 1000 | 531.97 | ns | fast_hot | met on the schematic |
+| Supply current at the typical corner, trimmed to 16 MHz | at most 400 | 343.77 | uA | typ temp=27 vdd=1.2 | met on the schematic |
+| Period jitter, rms (estimate from .noise) | at most 30 |  | ps |  | not measured (stretch) |
+| Phase margin of the op-amp and V-to-I loop | at least 45 | 70.044 | deg | fast_hot | met on the schematic |
+| Model frequency against the transistors at the typical trim code | at least -0.5, at most 0.5 |  | % |  | not measured |
+| Self-checking trim-search bench around the model: failed checks | at most 0 |  |  |  | not measured |
+| Reset test in Icarus: output bits unknown after reset | at most 0 |  |  |  | not measured |
+| Stock OpenROAD flow: routing and DRC violations | at most 0 |  |  |  | not measured |
+| Worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  | not measured |
+| Worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  | not measured |
+| Worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  | not measured |
+| Worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  | not measured |
+| One DAC unit's current over 20 mismatch seeds: sigma over mean | at most 0.0075 | 0.0075095 |  | typ, sigma/mean of 20 samples | missed on the schematic |
+| Saturation margin of the DAC's most loaded stack, output through a PA replica | at least 100 | 75.313 | mV | slow_cold | missed on the schematic |
+| Non-overlap of the grounding switches NA and NB | at least 0 | 101.9 | ps | fast_hot | met on the schematic |
+| Off-switch leakage into the released plate, share of ICH | at most 0.5 | 0.4273 | % | fast_hot | met on the schematic |
+| Ron term of the grounding switches, share of the period | at most 2 | 1.3953 | % | fast_hot | met on the schematic |
+| Comparator gain, output from 0.6 to 0.4 VDD on a slow ramp | at least 400 | 388.25 |  | fast_hot | missed on the schematic |
+| Comparator delay on a 6.7 mV/ns ramp through VHR | at most 0.8 | 1.326 | ns | slow_cold | missed on the schematic |
+
+The trim bench found code 57 at typ, 108 at slow_cold and 10 at fast_hot, so both extreme corners
+keep at least 10 codes in hand. The jitter estimate in the same run gave 61 ps at typ and 70 ps at
+fast_hot, against the 30 ps of the stretch row; at slow_cold its deck found no operating point,
+which stands in `signoff/pending`. The last six rows are the project's own, taken from the design
+budgets of the plan.
 
 ## Getting started
 
@@ -58,8 +119,10 @@ make sim      # the whole oscillator at the typical corner, printing its figures
 make check    # the measurement tests, then signoff run on every configuration in signoff/
 ```
 
-`make check` is what CI runs (`.ci/run` installs pytest from requirements.txt first). It prints
-the wall time of each configuration and then the open items of `signoff/pending`.
+`make check` installs the Python packages of requirements.txt (pytest), runs the tests and then
+`signoff run` on each configuration, printing the wall time of each and then the open items of
+`signoff/pending`. CI runs `.ci/run`, which installs any missing system tools first and then calls
+`make check`. A whole run takes about 25 minutes on 8 cores.
 
 ## Sign-off
 
@@ -94,7 +157,7 @@ slow oscillator.
 
 | bench | kind | what it measures |
 |---|---|---|
-| osc | command, benches/osc.py | frequency and duty at the typical trim code from an operating point, first full-swing edge after EN, NA/NB non-overlap |
+| osc | command, benches/osc.py | frequency and duty at the typical trim code from an operating point, first full-swing edge after EN, NA/NB non-overlap, saturation margin of the DAC's base stack while running |
 | range | command, benches/range.py | frequency at codes 0 and 127 against the typical trim code |
 | trim | command, benches/trim.py | successive approximation on measured frequencies from bit 6 down, then the nearer of the found code and the next; trimmed error and supply current |
 | drift | command, benches/drift.py | trimmed at 27 C by prediction from two periods and the DC DAC table, measured at -40 and 85 C |
@@ -104,6 +167,11 @@ slow oscillator.
 | loop | deck, benches/loop.sp | phase margin of the op-amp and V-to-I loop, and a step response |
 | loopcell | deck, benches/loopcell.sp | leakage, Ron term, injection and delays of the timing loop |
 | jitter | deck, benches/jitter.sp | period jitter, an estimate from .noise |
+
+Every whole-oscillator run starts from an operating point with the latch in a defined state,
+except the start-up run, which starts from rest with EN rising at 100 ns; none lasts more than
+1.5 us. The trim bench runs up to 8 of them for its full search, every other bench point at most
+5, since drift and supply predict the trimmed code instead of searching.
 
 The command benches share the Python package `lasrc` (measurements of frequency, duty, jitter,
 first edge, non-overlap and DAC linearity; the trim search), which has its own tests in tests/.

@@ -41,11 +41,13 @@ Fix: base and master were built from W1/L2 fingers at the units' current density
 gate area; ICH(57)/Iref moved 0.10% from -40 to 85 C at typical), the master current raised to
 20 uA, and a start-up boost added: for about 250 ns after EN a fourfold diode at the master's
 current density drives VBD through a transmission gate. VBD then settled, with ICH within 1%, in
-272 ns at typ and 384 ns at slow_cold.
+272 ns at typ and 384 ns at slow_cold (hand runs of the bias chain's start-up, not kept in the
+project; the osc bench's start-up row covers it).
 
 ## Start-up boost errors
 
-What failed: the boost first landed VBD 10% off, and its turn-off kicked VBD by 5 to 9%.
+What failed: the boost first landed VBD 10% off, and its turn-off kicked VBD by 5 to 9% (hand runs
+of the bias chain's start-up).
 
 Cause: the boost diode was built from wide fingers, which behave unlike the master's narrow ones;
 it was switched at its source, whose charge then dumped into VBD; and its current sink shared the
@@ -56,7 +58,7 @@ since at slow_cold its gate drive is only about 0.5 V), and bias lines of its ow
 
 ## ICH drifting with temperature
 
-What failed: ICH(57)/Iref moved 1% from 27 to 85 C at typical.
+What failed: ICH(57)/Iref moved 1% from 27 to 85 C at typical (hand DC runs of the bias chain).
 
 Cause: the cascode of the wide-swing NMOS reference left saturation when hot.
 
@@ -65,7 +67,7 @@ moved 0.10% over -40 to 85 C.
 
 ## Power-down transients stopped
 
-What failed: ngspice stopped with 'timestep too small' on EN falling.
+What failed: ngspice stopped with 'timestep too small' on EN falling (hand power-down runs).
 
 Cause: several DAC nodes floated between off devices.
 
@@ -75,16 +77,17 @@ long-channel clamps leaked 7% of bit 0 at fast_hot.
 ## Op-amp ringing
 
 What failed: the V-to-I loop oscillated with a 5 kOhm nulling resistor, and had 44 degrees of
-phase margin with 1.4 pF of Miller capacitance.
+phase margin with 1.4 pF of Miller capacitance (hand runs of the loop bench).
 
 Cause: the V-to-I stage adds a gain of about 4 inside the loop.
 
-Fix: 2.4 pF with about 13 kOhm; the loop bench gave 77 degrees at typ, 80 at slow_cold and 70 at
-fast_hot.
+Fix: 2.4 pF with about 13 kOhm; in the CI run the loop bench gave 77 degrees at typ, 80 at
+slow_cold and 70 at fast_hot.
 
 ## Comparator trip level moving with supply
 
-What failed: early comparators moved their trip level by 3 to 5 mV from 1.08 to 1.32 V.
+What failed: early comparators moved their trip level by 3 to 5 mV from 1.08 to 1.32 V (hand DC
+sweeps of the comparator).
 
 Cause: the conversion to a single-ended signal came early in the chain, where supply moves the
 two sides unequally.
@@ -93,18 +96,21 @@ Fix: the chain stays symmetric until the push-pull output; the trip then moved 0
 
 ## Start-up timer spread
 
-What failed: a Schmitt-trigger hold timer spread its release by 1.76 times between corners.
+What failed: a Schmitt-trigger hold timer spread its release by 1.76 times between corners (hand
+start-up runs of the loop).
 
 Cause: its thresholds move with the corner as the RC does.
 
 Fix: an rppd and cap_cmim RC (0.52 us) into a detector with a strong PMOS and a weak NMOS, which
-trips near VDD - |Vtp|; the hold released 478 to 519 ns after EN over the three corners.
+trips near VDD - |Vtp|. In the CI run the first full-swing edge came 499 to 532 ns after EN over
+the three corners (osc bench).
 
 ## Comparator speed, current and offset (open)
 
-What failed: the comparator delay is 1.09 ns at typ against the plan's 0.8 ns, its delay moves
-72 ps over supply against 40 ps, it draws about 110 uA against 90 uA, and its offset is 10.7 mV
-(1 sigma, 16 seeds), which with two comparators is about 7.6% of frequency before trim.
+What failed: the comparator delay was 1.09 ns at typ against the plan's 0.8 ns (cmp bench, first
+full `signoff run`), its delay moved 72 ps over supply against 40 ps, it draws about 110 uA
+against 90 uA, and its offset is 10.7 mV (1 sigma, a hand run of 16 seeds), which with two
+comparators is about 7.6% of frequency before trim.
 
 Cause: four gain stages, each costing 0.15 to 0.4 ns at this current; stage currents that rise
 with supply; small first-stage loads.
