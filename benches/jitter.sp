@@ -50,7 +50,6 @@ VPLATE plate vhr 0 ac 1
 XLOAD outn out vdd 0 sg13g2_inv_1
 
 
-.option itl1=1000 gminsteps=50
 .control
 * trip point and gain of the comparator
 dc VPLATE -5m 5m 20u

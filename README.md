@@ -103,9 +103,8 @@ estimated wire loads; nothing is drawn yet. Rows marked missed or not measured s
 | Comparator delay on a 6.7 mV/ns ramp through VHR | at most 0.8 | 1.326 | ns | slow_cold | missed on the schematic |
 
 The trim bench found code 57 at typ, 108 at slow_cold and 10 at fast_hot, so both extreme corners
-keep at least 10 codes in hand. The jitter estimate in the same run gave 61 ps at typ and 70 ps at
-fast_hot, against the 30 ps of the stretch row; at slow_cold its deck found no operating point,
-which stands in `signoff/pending`. The last six rows are the project's own, taken from the design
+keep at least 10 codes in hand. The jitter estimate gave JITTER_FIGURES, against the 30 ps of the
+stretch row. The last six rows are the project's own, taken from the design
 budgets of the plan.
 
 ## Getting started

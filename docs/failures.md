@@ -147,3 +147,14 @@ of `signoff sim` then gave -0.59% and +0.44% at typ, and -0.82% and +0.63% at sl
 met, slow_cold at 1.08 V still short, and the comparator delay rose from 1.09 to 1.23 ns at typ.
 The next step is a comparator whose delay is smaller or flat over supply, or the separate rail
 for the switch drivers that the plan names as its fallback.
+
+## Jitter estimate without an operating point at slow_cold
+
+What failed: in the CI run the jitter deck found no operating point at slow_cold ('trouble with
+node en'), so the stretch row had no value there.
+
+Cause: the deck's own options (itl1=1000, gminsteps=50), added while its noise runs were being
+set up, sent the first operating point down a path that failed at slow_cold only.
+
+Fix: the options were taken out; hand runs of the same decks then gave 61 ps at typ, 53 ps at
+slow_cold and 70 ps at fast_hot.
