@@ -1,4 +1,4 @@
-cmp bench
+* lasrc comparator gain and delay
 
 .include spice/lasrc_cmp.spice
 

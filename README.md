@@ -38,7 +38,7 @@ EN ----------------------------------------------------------> [lasrc_loop: CT, 
 | VHR | 0.100 V | R2 = 5 kOhm, one of four equal rppd segments |
 | CT | 3.67 pF, one cap_cmim 49.5 um square | centres the typical corner at the typical trim code |
 | DAC unit | W 2 um, L 10 um, about 114 nA | one instance a unit; Iref / 175 |
-| ICH | (180 + code) units, 27.5 uA at code 57 | base of 180 units and bits of 1 to 64 |
+| ICH | (180 + code) units; 27.5 uA at code 57 (loopcell bench, typ, CI run) | base of 180 units and bits of 1 to 64 |
 | NA, NB | W 12 um, L 0.13 um | Ron term at most 2% of T, off leakage at most 0.5% of ICH |
 | PA, PB | W 8 um, L 0.13 um, bulk at VDD | common-gate steering, modest Vsg for the DAC's headroom |
 | comparators | PMOS pair, 40 uA tail from 10 uA of IBC | gain at least 400 |
@@ -84,7 +84,7 @@ estimated wire loads; nothing is drawn yet. Rows marked missed or not measured s
 | Output duty cycle, every corner | at least 47, at most 53 | 51.851 | % | slow_cold | met on the schematic |
 | First full-swing output edge after enable, every corner | at most 1000 | 531.97 | ns | fast_hot | met on the schematic |
 | Supply current at the typical corner, trimmed to 16 MHz | at most 400 | 343.77 | uA | typ temp=27 vdd=1.2 | met on the schematic |
-| Period jitter, rms (estimate from .noise) | at most 30 |  | ps |  | not measured (stretch) |
+| Period jitter, rms (estimate from .noise) | at most 30 | 70.111 | ps | fast_hot | missed on the schematic (stretch) |
 | Phase margin of the op-amp and V-to-I loop | at least 45 | 70.044 | deg | fast_hot | met on the schematic |
 | Model frequency against the transistors at the typical trim code | at least -0.5, at most 0.5 |  | % |  | not measured |
 | Self-checking trim-search bench around the model: failed checks | at most 0 |  |  |  | not measured |
@@ -103,8 +103,8 @@ estimated wire loads; nothing is drawn yet. Rows marked missed or not measured s
 | Comparator delay on a 6.7 mV/ns ramp through VHR | at most 0.8 | 1.326 | ns | slow_cold | missed on the schematic |
 
 The trim bench found code 57 at typ, 108 at slow_cold and 10 at fast_hot, so both extreme corners
-keep at least 10 codes in hand. The jitter estimate gave JITTER_FIGURES, against the 30 ps of the
-stretch row. The last six rows are the project's own, taken from the design
+keep at least 10 codes in hand. The jitter estimate gave 61 ps at typ, 53 ps at slow_cold and 70 ps at
+fast_hot, against the 30 ps of the stretch row. The last six rows are the project's own, taken from the design
 budgets of the plan.
 
 ## Getting started
@@ -121,7 +121,7 @@ make check    # the measurement tests, then signoff run on every configuration i
 `make check` installs the Python packages of requirements.txt (pytest), runs the tests and then
 `signoff run` on each configuration, printing the wall time of each and then the open items of
 `signoff/pending`. CI runs `.ci/run`, which installs any missing system tools first and then calls
-`make check`. A whole run takes about 25 minutes on 8 cores.
+`make check`. A whole run took about 16 minutes on 8 cores in the CI run.
 
 ## Sign-off
 
