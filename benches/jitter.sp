@@ -77,8 +77,8 @@ op
 let ich = i(VPD)
 set ich = "$&ich"
 
-* the loop's timing capacitor and the period the estimate is for
-let ct = 4.0e-12
+* the period the estimate is for, and the loop's timing capacitor (XCT in lasrc_loop.spice)
+let ct = 3.67e-12
 let period = 62.5e-9
 let cmp_gain = $gain
 let cmp_noise_uv = 1e6 * $vn_cmp / cmp_gain

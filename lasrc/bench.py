@@ -63,14 +63,14 @@ def stimulus(code, vdd, enable_at=None):
     return lines
 
 
-def transient(stop, step="0.2n", saves=(), files=(), start_from_rest=False, state=None, vectors=None):
+def transient(stop, step="0.2n", saves=(), files=(), start_from_rest=False, vectors=None):
     """A transient with its waveforms written one per file. From an operating point unless the run
     starts from rest, with the latch state given by .ic."""
     # Gear stopped twice in the whole-oscillator runs with 'timestep too small' at node vdd
     # (fast_hot); the trapezoidal rule passes the same runs.
     lines = [".option method=trap"]
     if not start_from_rest:
-        lines += [f".ic v({node})={value}" for node, value in (state or START_STATE).items()]
+        lines += [f".ic v({node})={value}" for node, value in START_STATE.items()]
     lines += [".save " + " ".join(saves), ".control", "set wr_singlescale", "set wr_vecnames=0"]
     lines.append(f"tran {step} {stop:.4g}" + (" uic" if start_from_rest else ""))
     lines += [f"let {name} = {expression}" for name, expression in (vectors or {}).items()]

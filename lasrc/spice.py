@@ -55,13 +55,3 @@ def run(corner, name, body, temp=None):
         raise SimulationError(f"{deck} ran at {sorted(ran) or 'no temperature'}, not {wanted} C")
     return text
 
-
-def values(text):
-    """{name: value} of the 'name = number' lines of a log."""
-    found = {}
-    for match in re.finditer(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", text):
-        try:
-            found[match[1].lower()] = float(match[2])
-        except ValueError:
-            raise SimulationError(f"cannot read {match[0].strip()!r}") from None
-    return found
