@@ -84,7 +84,7 @@ estimated wire loads; nothing is drawn yet. Rows marked missed or not measured s
 | Output duty cycle, every corner | at least 47, at most 53 | 51.851 | % | slow_cold | met on the schematic |
 | First full-swing output edge after enable, every corner | at most 1000 | 531.97 | ns | fast_hot | met on the schematic |
 | Supply current at the typical corner, trimmed to 16 MHz | at most 400 | 343.77 | uA | typ temp=27 vdd=1.2 | met on the schematic |
-| Period jitter, rms (estimate from .noise) | at most 30 | 70.111 | ps | fast_hot | missed on the schematic (stretch) |
+| Period jitter, rms (estimate from .noise) | at most 30 | 65.002 | ps | fast_hot | missed on the schematic (stretch) |
 | Phase margin of the op-amp and V-to-I loop | at least 45 | 70.044 | deg | fast_hot | met on the schematic |
 | Model frequency against the transistors at the typical trim code | at least -0.5, at most 0.5 |  | % |  | not measured |
 | Self-checking trim-search bench around the model: failed checks | at most 0 |  |  |  | not measured |
@@ -121,7 +121,7 @@ make check    # the measurement tests, then signoff run on every configuration i
 `make check` installs the Python packages of requirements.txt (pytest), runs the tests and then
 `signoff run` on each configuration, printing the wall time of each and then the open items of
 `signoff/pending`. CI runs `.ci/run`, which installs any missing system tools first and then calls
-`make check`. A whole run took about 16 minutes on 8 cores in the CI run.
+`make check`. A whole run took about 14 minutes on 8 cores in the CI run.
 
 ## Sign-off
 

@@ -156,5 +156,5 @@ node en'), so the stretch row had no value there.
 Cause: the deck's own options (itl1=1000, gminsteps=50), added while its noise runs were being
 set up, sent the first operating point down a path that failed at slow_cold only.
 
-Fix: the options were taken out; hand runs of the same decks then gave 61 ps at typ, 53 ps at
-slow_cold and 70 ps at fast_hot.
+Fix: the options were taken out, and the deck now takes the loop's CT (3.67 pF; it still held the
+earlier 4.0 pF); the CI run then gave 57 ps at typ, 50 ps at slow_cold and 65 ps at fast_hot.

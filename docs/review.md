@@ -13,7 +13,7 @@ does not exist yet; such rows also stand in signoff/pending.
 | R5 | osc bench: gap_ps at every corner; supply row | closed on the schematic: gap at least 102 ps (fast_hot); the supply row is open for other causes (R6) |
 | R6 | supply row; loopcell bench: inj_mv at every corner | open: -0.82% at 1.08 V at slow_cold after two attempts; inj_mv 11.2 to 12.0 mV over the corners (signoff/pending) |
 | R7 | model_agreement row | open: the model is not built yet (signoff/pending) |
-| R8 | wall time of each configuration, printed by .ci/run | closed: signoff run took 933 s of wall time on 8 cores in the CI run |
+| R8 | wall time of each configuration, printed by .ci/run | closed: signoff run took 848 s of wall time on 8 cores in the CI run |
 | R9 | cocotb cases for a dead oscillator, a wrapping count and a wrong tester clock; tests of the expected-count procedure | open: the trim logic is not built yet (signoff/pending) |
 | R10 | loop bench: pm_deg by Tian's double injection at VG, overshoot_pct from a step | closed on the schematic: 70 to 80 degrees, overshoot at most 0.09% |
 | R11 | the faults check of signoff: R1 and R2 swapped in lasrc_vi must fail osc_typ | closed: the swapped string gives 5.71 MHz and fails osc_typ |
