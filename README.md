@@ -103,7 +103,7 @@ estimated wire loads; nothing is drawn yet. Rows marked missed or not measured s
 | Comparator delay on a 6.7 mV/ns ramp through VHR | at most 0.8 | 1.326 | ns | slow_cold | missed on the schematic |
 
 The trim bench found code 57 at typ, 108 at slow_cold and 10 at fast_hot, so both extreme corners
-keep at least 10 codes in hand. The jitter estimate gave 61 ps at typ, 53 ps at slow_cold and 70 ps at
+keep at least 10 codes in hand. The jitter estimate gave 57 ps at typ, 50 ps at slow_cold and 65 ps at
 fast_hot, against the 30 ps of the stretch row. The last six rows are the project's own, taken from the design
 budgets of the plan.
 
