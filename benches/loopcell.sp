@@ -54,67 +54,81 @@ BLB lkb 0 V=i(vplb)-i(vqlb)
 .ic v(xloop.xl.t)={vdd} v(xloop.xl.q)=0 v(xloop.xl.qb)={vdd} v(xloop.a)=-0.1 v(xloop.b)=0
 
 .option method=gear reltol=1e-4
-.tran 0.5n 400n 0 0.2n
 
-* frequency and duty from late edges
-.meas tran tr4 when v(clk_out)='vdd/2' rise=4
-.meas tran tr5 when v(clk_out)='vdd/2' rise=5
-.meas tran tf4 when v(clk_out)='vdd/2' fall=4
-.meas tran freq_mhz param='1e-6/(tr5-tr4)'
-.meas tran duty_pct param='100*(tf4-tr4)/(tr5-tr4)'
+* Each event is taken after the one before it, from 250 ns on, so that the
+* measures follow one cycle whatever the start-up did.
+.control
+tran 0.5n 400n 0 0.2n
+let half = v(vdd)[0] / 2
+
+* one cycle: A fires, B ramps and fires, A ramps and fires; a ramp is taken
+* 2 ns after the switches change over, clear of the plate's step
+meas tran tsa when v(xloop.setb)=$&half fall=1 td=250n
+let tsa_late = tsa + 2n
+meas tran tb1 when v(xloop.b)=-0.05 rise=1 td=$&tsa_late
+meas tran tb2 when v(xloop.b)=0.05 rise=1 td=$&tb1
+meas tran tsb when v(xloop.rstb)=$&half fall=1 td=$&tb2
+meas tran tnb when v(xloop.nb)=$&half rise=1 td=$&tsb
+let tsb_late = tsb + 2n
+meas tran ta1 when v(xloop.a)=-0.05 rise=1 td=$&tsb_late
+meas tran ta2 when v(xloop.a)=0.05 rise=1 td=$&ta1
+meas tran tsa2 when v(xloop.setb)=$&half fall=1 td=$&ta2
+meas tran tna when v(xloop.na)=$&half rise=1 td=$&tsa2
+let tsa2_late = tsa2 + 5n
+
+* frequency and duty over the same cycle
+meas tran tr1 when v(clk_out)=$&half rise=1 td=$&tsa
+meas tran tf1 when v(clk_out)=$&half fall=1 td=$&tr1
+meas tran tr2 when v(clk_out)=$&half rise=1 td=$&tf1
+let freq_mhz = 1e-6 / (tr2 - tr1)
+let duty_pct = 100 * (tf1 - tr1) / (tr2 - tr1)
 
 * charging current and VHR
-.meas tran ich avg i(vich) from=250n to=350n
-.meas tran ich_ua param='1e6*ich'
-.meas tran vhr_avg avg v(vhr) from=250n to=350n
+meas tran ich avg i(vich) from=250n to=350n
+meas tran vhr_avg avg v(vhr) from=250n to=350n
+let ich_ua = 1e6 * ich
 
-* plate ramps, slope between -50 and +50 mV
-.meas tran ta1 when v(xloop.a)=-0.05 rise=4
-.meas tran ta2 when v(xloop.a)=0.05 rise=4
-.meas tran tb1 when v(xloop.b)=-0.05 rise=4
-.meas tran tb2 when v(xloop.b)=0.05 rise=4
-.meas tran ca_pf param='1e12*ich*(ta2-ta1)/0.1'
-.meas tran cb_pf param='1e12*ich*(tb2-tb1)/0.1'
-
-* switching instants, comparator outputs and switch gates at VDD/2
-.meas tran tsa when v(xloop.setb)='vdd/2' fall=4
-.meas tran tna when v(xloop.na)='vdd/2' rise=4
-.meas tran tsb when v(xloop.rstb)='vdd/2' fall=4
-.meas tran tnb when v(xloop.nb)='vdd/2' rise=4
+* plate capacitance seen by the ramps
+let ca_pf = 1e12 * ich * (ta2 - ta1) / 0.1
+let cb_pf = 1e12 * ich * (tb2 - tb1) / 0.1
 
 * comparator delay from the ramp's VHR crossing, extrapolated from the ramp
 * because the plate dips below VHR again while the switches change over
-.meas tran td_cmp_a param='1e9*(tsa-ta2-(vhr_avg-0.05)*(ta2-ta1)/0.1)'
-.meas tran td_cmp_b param='1e9*(tsb-tb2-(vhr_avg-0.05)*(tb2-tb1)/0.1)'
-.meas tran td_cmp_ns param='max(td_cmp_a,td_cmp_b)'
+let td_cmp_a = 1e9 * (tsa2 - ta2 - (vhr_avg - 0.05) * (ta2 - ta1) / 0.1)
+let td_cmp_b = 1e9 * (tsb - tb2 - (vhr_avg - 0.05) * (tb2 - tb1) / 0.1)
+let td_cmp_ns = max(td_cmp_a, td_cmp_b)
 
 * driver delay, comparator output to the turning-on switch gate
-.meas tran td_drv_ns param='1e9*max(tna-tsa,tnb-tsb)'
+let td_drv_ns = 1e9 * max(tna - tsa2, tnb - tsb)
 
 * off-switch leakage at its peak, as share of ICH
-.meas tran lka_max max v(lka) from=250n to=350n
-.meas tran lkb_max max v(lkb) from=250n to=350n
-.meas tran leak_pct param='100*max(lka_max,lkb_max)/ich'
+meas tran lka_max max v(lka) from=250n to=350n
+meas tran lkb_max max v(lkb) from=250n to=350n
+let leak_pct = 100 * max(lka_max, lkb_max) / ich
 
-* Ron of the grounded plate while the other ramps (at -50 mV, clear of switching dips)
-.meas tran vga find v(xloop.a) when v(xloop.b)=-0.05 rise=4
-.meas tran vgb find v(xloop.b) when v(xloop.a)=-0.05 rise=4
-.meas tran ron_ohm param='max(vga,vgb)/ich'
-.meas tran ron_term_pct param='100*4*ron_ohm*1e-12*ca_pf*1e6*freq_mhz'
+* Ron of the grounded plate while the other ramps, at -50 mV
+meas tran vga find v(xloop.a) at=$&tb1
+meas tran vgb find v(xloop.b) at=$&ta1
+let ron_ohm = max(vga, vgb) / ich
+let ron_term_pct = 100 * 4 * ron_ohm * 1e-12 * ca_pf * 1e6 * freq_mhz
 
 * injection: the released plate's start against minus the charged plate's
-* undisturbed ramp at the switching instant (injection, Ron, bottom-plate sharing)
-.meas tran vamin min v(xloop.a) from=250n to=350n
-.meas tran vbmin min v(xloop.b) from=250n to=350n
-.meas tran inj_b_mv param='1000*(vbmin+0.05+0.1*(tna-ta2)/(ta2-ta1))'
-.meas tran inj_a_mv param='1000*(vamin+0.05+0.1*(tnb-tb2)/(tb2-tb1))'
-.meas tran inj_mv param='(inj_a_mv+inj_b_mv)/2'
+* undisturbed ramp at the switching instant (injection, Ron, plate sharing)
+meas tran vbmin min v(xloop.b) from=$&tsa2 to=$&tsa2_late
+meas tran vamin min v(xloop.a) from=$&tsb to=$&ta1
+let inj_b_mv = 1000 * (vbmin + 0.05 + 0.1 * (tna - ta2) / (ta2 - ta1))
+let inj_a_mv = 1000 * (vamin + 0.05 + 0.1 * (tnb - tb2) / (tb2 - tb1))
+let inj_mv = (inj_a_mv + inj_b_mv) / 2
 
-* non-overlap of the grounding switches at 0.3 V
-.meas tran tbf when v(xloop.nb)=0.3 fall=4
-.meas tran tar when v(xloop.na)=0.3 rise=4
-.meas tran taf when v(xloop.na)=0.3 fall=4
-.meas tran tbr when v(xloop.nb)=0.3 rise=4
-.meas tran gap_ps param='1e12*min(tar-tbf,tbr-taf)'
+* non-overlap of the grounding switches at 0.3 V, at both changeovers
+meas tran taf when v(xloop.na)=0.3 fall=1 td=$&tb2
+meas tran tbr when v(xloop.nb)=0.3 rise=1 td=$&tb2
+meas tran tbf when v(xloop.nb)=0.3 fall=1 td=$&ta2
+meas tran tar when v(xloop.na)=0.3 rise=1 td=$&ta2
+let gap_ps = 1e12 * min(tar - tbf, tbr - taf)
+
+print freq_mhz duty_pct ich_ua ca_pf cb_pf td_cmp_a td_cmp_b td_cmp_ns td_drv_ns
+print leak_pct ron_ohm ron_term_pct inj_a_mv inj_b_mv inj_mv gap_ps
+.endc
 
 .end

@@ -75,3 +75,12 @@ def trim_near(measure, guess, target):
 
 def error_pct(frequency, target):
     return 100.0 * (frequency / target - 1.0)
+
+
+def spares(lowest, trimmed, highest):
+    """Reach left below and above the trimmed frequency, in percent, from the frequencies at code 0,
+    the trimmed code and code 127: 1 - f(0)/f(trim) and f(127)/f(trim) - 1."""
+    for name, value in (("code 0", lowest), ("trimmed", trimmed), ("code 127", highest)):
+        if not isinstance(value, (int, float)) or not value > 0:
+            raise MeasurementError(f"{name} frequency is not positive ({value!r})")
+    return 100.0 * (1.0 - lowest / trimmed), 100.0 * (highest / trimmed - 1.0)

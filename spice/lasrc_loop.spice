@@ -5,10 +5,11 @@
 * timing capacitor, bottom plate (MINUS) on B
 XCT A B cap_cmim w=49.5u l=49.5u ; 3.67 pF: 16.0 MHz at 27.5 uA (code 57) with the loop's delays
 
-* estimated parasitics
-CPB B VSS 440f ; bottom plate to substrate, 12 % of the area capacitance
-CPA A VSS 20f ; top plate and plate wiring, about 60 um
-CWB B VSS 20f ; plate wiring, about 60 um
+* estimated parasitics, from the kit's extraction figures
+* Metal5 bottom plate: 7.14 aF/um2 over 2450 um2 and 27.5 aF/um over 198 um of edge
+CPB B VSS 23f ; bottom plate to substrate
+CPA A VSS 10f ; plate wiring, about 100 um of Metal2 at 0.1 fF/um
+CWB B VSS 10f ; plate wiring, about 100 um of Metal2 at 0.1 fF/um
 CWI ICH VSS 30f ; ICH from the DAC, about 100 um
 CWV VHR VSS 25f ; VHR to both comparators, about 150 um
 CW1 IBC1 VSS 10f ; bias line, about 50 um

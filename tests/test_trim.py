@@ -89,3 +89,21 @@ def test_trim_near_steps_toward_the_target(side):
 def test_error_pct_sign():
     assert trim.error_pct(16.064e6, 16e6) == pytest.approx(0.4)
     assert trim.error_pct(15.936e6, 16e6) == pytest.approx(-0.4)
+
+
+def test_spares_known_answer():
+    low, high = trim.spares(14.0e6, 16.0e6, 20.0e6)
+    assert low == pytest.approx(12.5)
+    assert high == pytest.approx(25.0)
+
+
+def test_spares_swapped_ends_change_sign():
+    low, high = trim.spares(20.0e6, 16.0e6, 14.0e6)
+    assert low == pytest.approx(-25.0)
+    assert high == pytest.approx(-12.5)
+
+
+@pytest.mark.parametrize("values", [(0.0, 16e6, 20e6), (14e6, float("nan"), 20e6), (14e6, 16e6, None)])
+def test_spares_refuse_missing_frequencies(values):
+    with pytest.raises(MeasurementError):
+        trim.spares(*values)
