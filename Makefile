@@ -1,20 +1,37 @@
-# lasrc: make sim runs the oscillator at typical; make check runs the tests and the sign-off
+# lasrc: make sim runs the oscillator at typical; make layout draws the timing loop;
+# make check runs the tests, draws the layout and runs the sign-off
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check requirements test signoff pending clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: sim check requirements test layout layout-png signoff pending clean
 
 sim:
 	signoff sim signoff/lasrc.toml osc --corner typ
 
-check: test signoff pending
+check: test layout signoff pending
 
 requirements:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 test: requirements
 	$(PYTHON) -m pytest -q tests
+
+# Magic draws build/layout/lasrc_loop.gds; the rppd bodies then get their EXTBlock
+layout: requirements
+	@mkdir -p build/layout
+	@start=$$(date +%s); \
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lasrc_loop.tcl < /dev/null > build/layout/magic.log 2>&1; \
+	if grep -q "^Error" build/layout/magic.log || [ ! -s build/layout/lasrc_loop.gds ]; then \
+	  grep -A3 "^Error" build/layout/magic.log; echo "layout: Magic failed, see build/layout/magic.log"; exit 1; \
+	fi; \
+	$(PYTHON) layout/extblock.py build/layout/lasrc_loop.gds || exit 1; \
+	echo "layout: build/layout/lasrc_loop.gds in $$(( $$(date +%s) - start )) s"
+
+layout-png: layout
+	klayout -zz -rd gds=build/layout/lasrc_loop.gds -rd png=doc/lasrc_loop_layout.png -r layout/lasrc_loop_png.py
 
 signoff:
 	@for config in $(CONFIGS); do \

@@ -1,0 +1,88 @@
+* lasrc timing loop alone with kit-mirror bias
+
+* supply and enable, enable already high
+Vdd vdd 0 {vdd}
+Ven ens 0 {vdd}
+Ren ens en 1k
+
+* reference current, about 20 uA, from an rppd into an NMOS diode
+XRB vdd nref 0 rppd w=1u l=165u
+XN0 nref nref 0 0 sg13_lv_nmos w=2u l=1u m=2
+
+* comparator bias sinks, 10 uA each
+XN1 ibc1 nref 0 0 sg13_lv_nmos w=2u l=1u
+XN2 ibc2 nref 0 0 sg13_lv_nmos w=2u l=1u
+
+* PMOS mirror: VHR from 20 uA into 5 kOhm of rppd, ICH at 1.375 of the reference
+XN3 pref nref 0 0 sg13_lv_nmos w=2u l=1u m=2
+XP0 pref pref vdd vdd sg13_lv_pmos w=4u l=1u m=8
+XP1 vhr pref vdd vdd sg13_lv_pmos w=4u l=1u m=8
+XR2 vhr 0 0 rppd w=1u l=19.2u
+XP2 ichc pref vdd vdd sg13_lv_pmos w=4u l=1u m=11
+Vich ichc ich 0
+
+XLOOP vdd 0 en ich vhr ibc1 ibc2 clk_out lasrc_loop
+
+* output load
+Cload clk_out 0 50f
+XLOAD clk_n clk_out vdd 0 sg13g2_inv_1
+
+* leakage probes: replicas of the off switches at the plate voltages; a twin
+* held far off carries the same capacitive current, so the difference is leakage
+BPA pla 0 V=v(xloop.a)
+BPB plb 0 V=v(xloop.b)
+Voff goff 0 -0.4
+Vpla 0 dla 0
+Vplb 0 dlb 0
+Vqla 0 qla 0
+Vqlb 0 qlb 0
+XRA dla 0 pla 0 sg13_lv_nmos w=12u l=0.13u ng=4
+XRB2 dlb 0 plb 0 sg13_lv_nmos w=12u l=0.13u ng=4
+XQA qla goff pla 0 sg13_lv_nmos w=12u l=0.13u ng=4
+XQB qlb goff plb 0 sg13_lv_nmos w=12u l=0.13u ng=4
+BLA lka 0 V=i(vpla)-i(vqla)
+BLB lkb 0 V=i(vplb)-i(vqlb)
+
+* settled start: hold released, latch reset, plate A starting its ramp
+.ic v(xloop.xl.t)={vdd} v(xloop.xl.q)=0 v(xloop.xl.qb)={vdd} v(xloop.a)=-0.1 v(xloop.b)=0
+
+.option method=gear reltol=1e-4
+
+.control
+tran 0.5n 400n 0 0.2n
+let half = v(vdd)[0] / 2
+
+* one cycle after 250 ns: B ramps and fires, then A ramps
+meas tran tsa when v(xloop.setb)=$&half fall=1 td=250n
+let tsa_late = tsa + 2n
+meas tran tb1 when v(xloop.b)=-0.05 rise=1 td=$&tsa_late
+meas tran tsb when v(xloop.rstb)=$&half fall=1 td=$&tb1
+let tsb_late = tsb + 2n
+meas tran ta1 when v(xloop.a)=-0.05 rise=1 td=$&tsb_late
+meas tran ta2 when v(xloop.a)=0.05 rise=1 td=$&ta1
+
+* period over the same cycle
+meas tran tr1 when v(clk_out)=$&half rise=1 td=$&tsa
+meas tran tr2 when v(clk_out)=$&half rise=2 td=$&tsa
+let freq_mhz = 1e-6 / (tr2 - tr1)
+
+* charging current and the plate capacitance that the ramp sees
+meas tran ich avg i(vich) from=250n to=350n
+let ich_ua = 1e6 * ich
+let ca_pf = 1e12 * ich * (ta2 - ta1) / 0.1
+
+* off-switch leakage at its peak, as share of ICH
+meas tran lka_max max v(lka) from=250n to=350n
+meas tran lkb_max max v(lkb) from=250n to=350n
+let leak_pct = 100 * max(lka_max, lkb_max) / ich
+
+* Ron of the grounded plate while the other ramps, at -50 mV
+meas tran vga find v(xloop.a) at=$&tb1
+meas tran vgb find v(xloop.b) at=$&ta1
+let ron_ohm = max(vga, vgb) / ich
+let ron_term_pct = 100 * 4 * ron_ohm * 1e-12 * ca_pf * 1e6 * freq_mhz
+
+print freq_mhz ich_ua ca_pf leak_pct ron_ohm ron_term_pct
+.endc
+
+.end

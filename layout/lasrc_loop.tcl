@@ -1,0 +1,710 @@
+# lasrc timing loop layout
+
+set root [pwd]
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file delete -force $out/mag $out/lasrc_loop.gds
+file mkdir $out/mag
+cd $out/mag
+drc off
+units microns
+
+# Read device sizes from the schematic netlists: SIZE(block,instance) is
+# {model w l ng m}, lengths in um.
+proc read_sizes {block file} {
+    global SIZE
+    set handle [open $file]
+    foreach line [split [read $handle] \n] {
+        set line [lindex [split $line ";"] 0]
+        if {![regexp {^\s*(X\S+)\s+(.*)$} $line -> name rest]} continue
+        set words {}
+        set params [dict create w 0 l 0 ng 1 m 1]
+        foreach word $rest {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                dict set params [string tolower $key] [string map {u ""} $value]
+            } else {
+                lappend words $word
+            }
+        }
+        set SIZE($block,$name) [list [lindex $words end] [dict get $params w] [dict get $params l] \
+            [dict get $params ng] [dict get $params m]]
+    }
+    close $handle
+}
+read_sizes loop $root/spice/lasrc_loop.spice
+read_sizes cmp $root/spice/lasrc_cmp.spice
+read_sizes latch $root/spice/lasrc_latch.spice
+
+# CT side, um, as the schematic gives it
+set ct_side [lindex $SIZE(loop,XCT) 1]
+
+# wire sizes, um
+set track_pitch 0.8
+set track_width 0.3
+set stub_width 0.2
+
+# ---------------------------------------------------------------- drawing
+
+proc rect {layer x1 y1 x2 y2} {
+    if {max(abs($x1), abs($y1), abs($x2), abs($y2)) > 1e4} { error "rect $layer $x1 $y1 $x2 $y2 out of range" }
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc centred {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+proc tag {net layer x y} {
+    centred $layer $x $y 0.3 0.3
+    box values $x $y $x $y
+    label $net c $layer
+}
+
+# Read back a drawn cell: its extent and the positions of its port labels.
+proc cell_info {cell} {
+    set scale 0.01
+    set layer ""
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    set labels {}
+    set file [open $cell.mag]
+    foreach line [split [read $file] \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
+            set scale [expr {0.01 * $a / $b}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+        } elseif {$layer ne "checkpaint" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            set x1 [expr {min($x1, $a * $scale)}]; set y1 [expr {min($y1, $b * $scale)}]
+            set x2 [expr {max($x2, $c * $scale)}]; set y2 [expr {max($y2, $d * $scale)}]
+        } elseif {[regexp {^rlabel \S+ (-?\d+) (-?\d+) -?\d+ -?\d+ -?\d+ (\S+)} $line -> a b name]} {
+            lappend labels $name [list [expr {$a * $scale}] [expr {$b * $scale}]]
+        }
+    }
+    close $file
+    return [list [list $x1 $y1 $x2 $y2] $labels]
+}
+
+# Draw one kit device into a cell of its own with the kit's generator.
+proc kit_cell {cell device params} {
+    set here [cellname list self]
+    load $cell -silent
+    box values 0 0 0 0
+    sg13g2::${device}_draw [dict merge [sg13g2::${device}_defaults] $params]
+    save $cell
+    load $here -silent
+    return [cell_info $cell]
+}
+
+proc place {cell x y {orient ""}} {
+    box values $x $y $x $y
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent $x $y
+    } else {
+        getcell $cell $orient child 0 0 parent $x $y
+    }
+}
+
+# ---------------------------------------------------------------- device rows
+#
+# A block is an NMOS row on a VSS tap rail, a PMOS row in a well under its
+# tap rail, and a channel between them with one Metal3 track a net. Each
+# terminal drops a Metal2 stub onto its net's track, except those on the rail
+# of their row, which join it in Metal1. Devices take x positions of their
+# own, so no two stubs share a column.
+
+# Start a block in the current cell at (x, y): y is the VSS rail's centre.
+proc block_start {name netlist x y tracks} {
+    global B
+    array unset B
+    set B(name) $name
+    set B(netlist) $netlist
+    set B(x0) $x
+    set B(x) [expr {$x + 1.0}]
+    set B(y0) $y
+    set B(tracks) $tracks
+    set B(items) {}
+    set B(wells) {}
+    set B(well_net) VDD
+    set B(well_x) $B(x)
+}
+
+# Queue one device of the block's netlist by instance name, with nets d g s
+# and any further generator parameters; the bulk is its row's rail. A device
+# with m copies is queued m times.
+proc dev {name d g s {extra {}}} {
+    global B SIZE
+    set key $B(netlist),$name
+    if {![info exists SIZE($key)]} { set key loop,$name }
+    lassign $SIZE($key) model w l nf m
+    set kind [expr {[string match *nmos $model] ? "n" : "p"}]
+    set cell $B(name)_$name
+    if {![info exists B(info,$name)]} {
+        set finger [expr {$w / double($nf)}]
+        set params [list w $finger l $l nf $nf viagate 0 conn_gates [expr {$nf > 1}]]
+        if {$kind eq "n"} {
+            lappend params topc 1 botc 0
+        } else {
+            lappend params topc 0 botc 1
+        }
+        set B(info,$name) [kit_cell $cell $model [concat $params $extra]]
+    }
+    set info $B(info,$name)
+    lassign [lindex $info 0] x1 y1 x2 y2
+    set x [expr {$B(x) - $x1}]
+    lappend B(items) [list dev $cell $kind [expr {$w / double($nf)}] $x $info $d $g $s $nf]
+    # gate landing past the last column, then the space to the next device
+    set B(x) [expr {$x + $x2 + 0.9}]
+}
+
+# Queue a tie from a row's rail onto the rail net's track.
+proc tie {kind} {
+    global B
+    lappend B(items) [list tie $kind [expr {$B(x) + 0.2}]]
+    set B(x) [expr {$B(x) + 0.9}]
+}
+
+# Start a new well in the PMOS row, tied to net.
+proc well {net} {
+    global B
+    lappend B(wells) [list $B(well_x) [expr {$B(x) - 0.2}] $B(well_net)]
+    set B(x) [expr {$B(x) + 2.2}]
+    set B(well_net) $net
+    set B(well_x) $B(x)
+}
+
+proc add_stub {net x y} {
+    global B
+    lappend B(stub,$net) [list $x $y]
+}
+
+# Place the queued devices and draw rails, stubs and tracks. Returns the
+# block's track positions: net -> {x1 x2 y}.
+proc block_end {} {
+    global B track_pitch track_width stub_width
+    lappend B(wells) [list $B(well_x) $B(x) $B(well_net)]
+    set x_end [expr {$B(x) + 0.5}]
+
+    # rows: NMOS diffusion bottoms and PMOS diffusion tops on common lines
+    set y_n [expr {$B(y0) + 1.1}]
+    set n_top $y_n
+    set p_depth 0.0
+    foreach item $B(items) {
+        if {[lindex $item 0] ne "dev"} continue
+        lassign $item - name kind finger x info
+        lassign [lindex $info 0] x1 y1 x2 y2
+        if {$kind eq "n"} {
+            set n_top [expr {max($n_top, $y_n + $finger / 2.0 + $y2)}]
+        } else {
+            set p_depth [expr {max($p_depth, $finger / 2.0 - $y1)}]
+        }
+    }
+    set n_tracks [llength $B(tracks)]
+    set y_track0 [expr {$n_top + 1.0}]
+    set y_channel_top [expr {$y_track0 + ($n_tracks - 1) * $track_pitch + 1.0}]
+    set y_p [expr {$y_channel_top + $p_depth}]
+    set y_vdd [expr {$y_p + 1.0}]
+    set B(y_vdd) $y_vdd
+    set i 0
+    foreach track $B(tracks) {
+        foreach net $track {
+            set B(track,$net) [expr {$y_track0 + $i * $track_pitch}]
+        }
+        incr i
+    }
+
+    # VSS tap rail
+    rect psd [expr {$B(x0) + 0.3}] [expr {$B(y0) - 0.3}] [expr {$x_end - 0.3}] [expr {$B(y0) + 0.3}]
+    rect psc [expr {$B(x0) + 0.5}] [expr {$B(y0) - 0.1}] [expr {$x_end - 0.5}] [expr {$B(y0) + 0.1}]
+    rect metal1 $B(x0) [expr {$B(y0) - 0.25}] $x_end [expr {$B(y0) + 0.25}]
+
+    # wells and their tap rails
+    foreach well $B(wells) {
+        lassign $well wx1 wx2 net
+        if {$wx2 - $wx1 < 1.0} continue
+        rect nwell [expr {$wx1 - 0.3}] [expr {$y_channel_top - 0.3}] [expr {$wx2 + 0.3}] [expr {$y_vdd + 0.8}]
+        rect nsd $wx1 [expr {$y_vdd - 0.3}] $wx2 [expr {$y_vdd + 0.3}]
+        rect nsc [expr {$wx1 + 0.2}] [expr {$y_vdd - 0.1}] [expr {$wx2 - 0.2}] [expr {$y_vdd + 0.1}]
+        rect metal1 $wx1 [expr {$y_vdd - 0.25}] $wx2 [expr {$y_vdd + 0.25}]
+        set B(rail,$wx1) $net
+    }
+
+    foreach item $B(items) {
+        if {[lindex $item 0] eq "tie"} {
+            lassign $item - kind x
+            if {$kind eq "n"} {
+                centred via1 $x $B(y0) 0.2 0.2
+                centred metal2 $x $B(y0) 0.2 0.32
+                add_stub VSS $x $B(y0)
+            } else {
+                set net [rail_net $x]
+                centred via1 $x $y_vdd 0.2 0.2
+                centred metal2 $x $y_vdd 0.2 0.32
+                add_stub $net $x $y_vdd
+            }
+            continue
+        }
+        lassign $item - name kind finger x info d g s nf
+        lassign $info box labels
+        if {$kind eq "n"} {
+            set y [expr {$y_n + $finger / 2.0}]
+            set rail VSS
+            set y_rail $B(y0)
+        } else {
+            set y [expr {$y_p - $finger / 2.0}]
+            set rail [rail_net $x]
+            set y_rail $y_vdd
+        }
+        place $name $x $y
+        # columns alternate drain and source from the left; the kit labels
+        # all but the last
+        set gates {}
+        set columns {}
+        foreach {label at} $labels {
+            lassign $at lx ly
+            set lx [expr {$lx + $x}]
+            set ly [expr {$ly + $y}]
+            if {[string match G* $label]} {
+                lappend gates [list $lx $ly]
+            } else {
+                lappend columns $lx
+                set y_column $ly
+            }
+        }
+        set columns [lsort -real $columns]
+        set x_first [lindex $columns 0]
+        set pitch [expr {[lindex $columns 1] - $x_first}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set lx [expr {$x_first + $k * $pitch}]
+            set net [lindex [list $d $s] [expr {$k % 2}]]
+            set ly $y_column
+            if {$net eq $rail} {
+                rect metal1 [expr {$lx - 0.15}] [expr {min($ly, $y_rail)}] [expr {$lx + 0.15}] [expr {max($ly, $y_rail)}]
+                centred metal2 $lx $ly 0.2 0.8
+            } else {
+                add_stub $net $lx $ly
+                # a narrow finger's contact alone is short of the Metal1 area
+                set away [expr {$kind eq "n" ? -0.4 : 0.4}]
+                rect metal1 [expr {$lx - 0.15}] [expr {min($ly, $ly + $away)}] [expr {$lx + 0.15}] [expr {max($ly, $ly + $away)}]
+            }
+        }
+        set last $lx
+        # gate pads joined in Metal1 out to a landing past the last column
+        set x_land [expr {$last + 0.55}]
+        set gx1 1e9
+        foreach at $gates {
+            lassign $at gx gy
+            set gx1 [expr {min($gx1, $gx)}]
+        }
+        # the bar sits off the pad, away from the columns, which stand close
+        # to the pad on narrow fingers
+        set gy [expr {$kind eq "n" ? $gy + 0.1 : $gy - 0.1}]
+        rect metal1 [expr {$gx1 - 0.13}] [expr {$gy - 0.08}] $x_land [expr {$gy + 0.08}]
+        centred metal1 $x_land $gy 0.36 0.36
+        centred via1 $x_land $gy 0.2 0.2
+        centred metal2 $x_land $gy 0.2 0.32
+        add_stub $g $x_land $gy
+    }
+
+    # stubs and tracks; nets that share a track must not overlap
+    set ports {}
+    foreach track $B(tracks) {
+        set spans {}
+        foreach net $track {
+            if {![info exists B(stub,$net)]} {
+                error "block $B(name): no terminal on track $net"
+            }
+            set yt $B(track,$net)
+            set tx1 1e9; set tx2 -1e9
+            foreach at $B(stub,$net) {
+                lassign $at sx sy
+                set sy1 [expr {min($sy, $yt - $track_width / 2)}]
+                set sy2 [expr {max($sy, $yt + $track_width / 2)}]
+                if {$sy2 - $sy1 < 0.8} {
+                    if {$sy < $yt} { set sy2 [expr {$sy1 + 0.8}] } else { set sy1 [expr {$sy2 - 0.8}] }
+                }
+                rect metal2 [expr {$sx - $stub_width / 2}] $sy1 [expr {$sx + $stub_width / 2}] $sy2
+                centred via2 $sx $yt $stub_width $track_width
+                set tx1 [expr {min($tx1, $sx)}]
+                set tx2 [expr {max($tx2, $sx)}]
+            }
+            set tx1 [expr {$tx1 - 0.3}]
+            set tx2 [expr {$tx2 + 0.3}]
+            rect metal3 $tx1 [expr {$yt - $track_width / 2}] $tx2 [expr {$yt + $track_width / 2}]
+            dict set ports $net [list $tx1 $tx2 $yt]
+            lappend spans [list $tx1 $tx2 $net]
+        }
+        set end -1e9
+        foreach span [lsort -real -index 0 $spans] {
+            lassign $span tx1 tx2 net
+            if {$tx1 < $end + 0.3} {
+                error "block $B(name): $net overlaps its neighbour on a shared track"
+            }
+            set end $tx2
+        }
+    }
+    foreach key [array names B stub,*] {
+        set net [string range $key 5 end]
+        if {![info exists B(track,$net)]} {
+            error "block $B(name): net $net has no track"
+        }
+    }
+    set B(x_end) $x_end
+    return $ports
+}
+
+proc rail_net {x} {
+    global B
+    foreach well $B(wells) {
+        lassign $well wx1 wx2 net
+        if {$x >= $wx1 && $x <= $wx2} { return $net }
+    }
+    error "block $B(name): x $x lies in no well"
+}
+
+# ---------------------------------------------------------------- top-level wiring
+#
+# Between blocks: Metal4 runs vertical and Metal5 horizontal, over the blocks'
+# Metal3 tracks; Via3 drops onto a track.
+
+proc m4 {x y1 y2} { rect metal4 [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.15}] }
+proc m5 {y x1 x2} { rect metal5 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}] }
+proc v3 {x y} { centred via3 $x $y 0.3 0.3 }
+proc v4 {x y} { centred via4 $x $y 0.3 0.3 }
+
+# A track's end in the top cell: block ports, instance origin, mirrored or not.
+proc track_at {ports net ox oy {mirror 0} {end right}} {
+    lassign [dict get $ports $net] x1 x2 y
+    set x [expr {$end eq "right" ? $ox + $x2 : $ox + $x1}]
+    set y [expr {$mirror ? $oy - $y : $oy + $y}]
+    return [list $x $y]
+}
+
+# Join track ends with one Metal4 column at x, extending each track in Metal3.
+proc join_at {x ends} {
+    set ys {}
+    foreach end $ends {
+        lassign $end ex ey
+        rect metal3 [expr {min($ex, $x) - 0.15}] [expr {$ey - 0.15}] [expr {max($ex, $x) + 0.15}] [expr {$ey + 0.15}]
+        v3 $x $ey
+        lappend ys $ey
+    }
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    m4 $x $y1 [expr {max($y2, $y1 + 0.4)}]
+}
+
+
+# A via stack from metal level `from` up to `to` at (x, y), with pads.
+proc stack {x y from to} {
+    set metals {metal1 metal2 metal3 metal4 metal5}
+    set vias {via1 via2 via3 via4}
+    for {set level $from} {$level < $to} {incr level} {
+        centred [lindex $metals [expr {$level - 1}]] $x $y 0.36 0.5
+        centred [lindex $vias [expr {$level - 1}]] $x $y 0.2 0.2
+    }
+    centred [lindex $metals [expr {$to - 1}]] $x $y 0.36 0.5
+}
+
+# ---------------------------------------------------------------- comparator sides
+#
+# One cell holds a plate's switches, its comparator and its standby devices;
+# B's side is A's mirror image below the axis, so both plate wires have the
+# same length.
+
+foreach {a b} {XNA XNB XPA XPB XSP1 XSP2 XSN1 XSN2} {
+    if {$SIZE(loop,$a) ne $SIZE(loop,$b)} {
+        error "$a and $b differ in size: the mirrored sides need them equal"
+    }
+}
+
+load lasrc_loop_side -silent
+block_start side loop 0 0 {VSS A NA ICH IB EN ENB OUT PA VDD}
+tie n
+dev XNA A NA VSS
+dev XPA A PA ICH
+dev XSP1 IB EN VDD
+dev XSN1 OUT ENB VSS
+tie p
+set side [block_end]
+set side_width $B(x_end)
+set side_height [expr {$B(y_vdd) + 0.8}]
+save lasrc_loop_side
+
+# ---------------------------------------------------------------- latch and drivers
+
+load lasrc_loop_latch -silent
+block_start latch latch 0 0 {
+    VSS
+    {ENL TS Q1 B1 CQ AY1 FY1 CY1 DY1}
+    {Q2 B2 CQB AY2 FY2 CY2 DY2}
+    {QX BX AZ FZ CY3 DZ}
+    {NAX NBX PAX PBX}
+    EN ENB T0 T HOLDB HOLD SETB RSTB Q QB NAN NBN PAN PBN NA NB PA PB CLK_OUT VDD
+}
+tie n
+tie p
+
+# standby inverter of the loop
+dev XSIN ENB EN VSS
+dev XSIP ENB EN VDD
+
+# enable buffer and start-up timer
+dev XE1N ENL EN VSS
+dev XE1P ENL EN VDD
+dev XTP T0 ENL VDD
+dev XTN T ENL VSS
+
+# threshold detector and hold
+dev XDP TS T VDD
+# its long gate's pad would reach over the narrow contacts
+dev XDN TS T VSS {polycov 50}
+dev XH1N HOLDB TS VSS
+dev XH1P HOLDB TS VDD
+dev XH2N HOLD HOLDB VSS
+dev XH2P HOLD HOLDB VDD
+
+# latch, Q half
+dev XQ1N Q SETB Q1
+dev XQ1P Q SETB QX
+dev XQ4N Q HOLD Q1
+dev XQ4P QX HOLD VDD
+dev XQ2N Q1 QB Q2
+dev XQ2P Q QB VDD
+dev XQ3N Q2 VDD VSS
+dev XQ3P Q VDD VDD
+
+# latch, QB half
+dev XB1N QB RSTB B1
+dev XB1P QB RSTB BX
+dev XB4N QB HOLD B1
+dev XB4P BX HOLD VDD
+dev XB2N B1 Q B2
+dev XB2P QB Q VDD
+dev XB3N B2 HOLDB VSS
+dev XB3P QB HOLDB VDD
+
+# output buffer
+dev XO1N CQ Q VSS
+dev XO1P CQ Q VDD
+dev XO2N CLK_OUT CQ VSS
+dev XO2P CLK_OUT CQ VDD
+dev XO3N CQB QB VSS
+dev XO3P CQB QB VDD
+
+# switch gate senses
+dev XV1N NAN NA VSS
+dev XV1P NAN NA VDD
+dev XV2N NBN NB VSS
+dev XV2P NBN NB VDD
+dev XV3N PAN PA VSS
+dev XV3P PAN PA VDD
+dev XV4N PBN PB VSS
+dev XV4P PBN PB VDD
+
+# NA driver
+dev XA1N NAX Q AY1
+dev XA2N AY1 NBN AY2
+dev XA3N AY2 RSTB VSS
+dev XA4N NAX HOLD VSS
+dev XA1P AZ Q VDD
+dev XA2P AZ NBN VDD
+dev XA3P AZ RSTB VDD
+dev XA4P NAX HOLD AZ
+dev XA5N NA NAX VSS
+dev XA5P NA NAX VDD
+
+# NB driver
+dev XF1N NBX QB FY1
+dev XF2N FY1 NAN FY2
+dev XF3N FY2 SETB VSS
+dev XF4N NBX HOLD VSS
+dev XF1P FZ QB VDD
+dev XF2P FZ NAN VDD
+dev XF3P FZ SETB VDD
+dev XF4P NBX HOLD FZ
+dev XF5N NB NBX VSS
+dev XF5P NB NBX VDD
+
+# PA driver
+dev XC1N PAX Q CY1
+dev XC2N CY1 PBN CY2
+dev XC3N CY2 RSTB CY3
+dev XC4N CY3 HOLDB VSS
+dev XC1P PAX Q VDD
+dev XC2P PAX PBN VDD
+dev XC3P PAX RSTB VDD
+dev XC4P PAX HOLDB VDD
+dev XC5N PA PAX VSS
+dev XC5P PA PAX VDD
+
+# PB driver
+dev XD1N PBX QB DY1
+dev XD2N DY1 PAN DY2
+dev XD3N DY2 SETB VSS
+dev XD4N PBX HOLD VSS
+dev XD1P DZ QB VDD
+dev XD2P DZ PAN VDD
+dev XD3P DZ SETB VDD
+dev XD4P PBX HOLD DZ
+dev XD5N PB PBX VSS
+dev XD5P PB PBX VDD
+
+tie n
+tie p
+set latch [block_end]
+set latch_width $B(x_end)
+set latch_height [expr {$B(y_vdd) + 0.8}]
+save lasrc_loop_latch
+
+# ---------------------------------------------------------------- timer parts
+
+# four rppd legs as sixteen equal segments in series, joined end to end
+lassign $SIZE(latch,XR1) - r_w r_l
+foreach leg {XR2 XR3 XR4} {
+    if {$SIZE(latch,$leg) ne $SIZE(latch,XR1)} { error "$leg differs from XR1" }
+}
+set r_segments 16
+set r_info [kit_cell lasrc_loop_r rppd [list w $r_w l [expr {4 * $r_l / $r_segments}] nx $r_segments bar 0 vias 0]]
+load lasrc_loop_r -silent
+set r_ends {}
+foreach {label at} [lindex $r_info 1] {
+    lassign $at x y
+    if {[regexp {^R([12])_(\d+)$} $label -> end k]} { set r_end($end,$k) [list $x $y] }
+}
+for {set k 0} {$k < $r_segments - 1} {incr k} {
+    # bottom ends join 0-1, 2-3, ...; top ends join 1-2, 3-4, ...
+    set end [expr {$k % 2 ? 1 : 2}]
+    lassign $r_end($end,$k) x1 y
+    lassign $r_end($end,[expr {$k + 1}]) x2
+    rect metal1 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+}
+# T0 and T leave in Metal4 from the first and last top ends
+foreach k [list 0 [expr {$r_segments - 1}]] {
+    lassign $r_end(1,$k) x y
+    stack $x $y 1 4
+}
+save lasrc_loop_r
+lassign $SIZE(latch,XC1) - c_w c_l
+set c_info [kit_cell lasrc_loop_c cap_cmim [list w $c_w l $c_l]]
+
+# ---------------------------------------------------------------- top cell
+
+load lasrc_loop -silent
+box values 0 0 0 0
+
+# timing capacitor centred on the axis y = 0
+set ct [kit_cell lasrc_loop_ct cap_cmim [list w $ct_side l $ct_side]]
+place lasrc_loop_ct 0 0
+set ct_edge [expr {$ct_side / 2.0 + 0.6}]
+
+# comparator sides, B mirrored below the axis
+set side_x [expr {$ct_edge + 6.0}]
+set side_y 1.0
+place lasrc_loop_side $side_x $side_y
+place lasrc_loop_side $side_x [expr {-$side_y}] v
+
+# plate wires, mirror images: A from the top plate, B from the bottom plate
+lassign [track_at $side A $side_x $side_y 0 left] ax ay
+set x5 [expr {$ct_edge + 2.5}]
+set x4 [expr {$x5 + 2.0}]
+rect metal6 [expr {$ct_side / 2.0 - 3.0}] [expr {$ay - 0.9}] [expr {$x5 + 0.9}] [expr {$ay + 0.9}]
+centred metal6 $x5 $ay 2.8 2.8
+centred metal5 $x5 $ay 2.2 2.2
+centred via5 $x5 $ay 1.8 1.8
+m5 $ay $x5 $x4
+v4 $x4 $ay
+rect metal4 $x4 [expr {$ay - 0.15}] [expr {$ax + 1.0}] [expr {$ay + 0.15}]
+rect metal3 $ax [expr {$ay - 0.15}] [expr {$ax + 1.0}] [expr {$ay + 0.15}]
+v3 [expr {$ax + 0.85}] $ay
+set by [expr {-$ay}]
+m5 $by [expr {$ct_edge - 0.5}] $x4
+v4 $x4 $by
+rect metal4 $x4 [expr {$by - 0.15}] [expr {$ax + 1.0}] [expr {$by + 0.15}]
+rect metal3 $ax [expr {$by - 0.15}] [expr {$ax + 1.0}] [expr {$by + 0.15}]
+v3 [expr {$ax + 0.85}] $by
+tag A metal4 [expr {$x4 + 1.0}] $ay
+tag B metal4 [expr {$x4 + 1.0}] $by
+
+# latch and drivers below
+set latch_x [expr {-$ct_edge}]
+set latch_y [expr {-max($ct_edge, $side_y + $side_height) - 3.0 - $latch_height}]
+place lasrc_loop_latch $latch_x $latch_y
+
+# start-up timer below the latch: the resistor turned a quarter clockwise,
+# (x, y) -> (y, -x), its T0 and T ends on the right; the capacitor beside it
+lassign [lindex $r_info 0] rx1 ry1 rx2 ry2
+set r_x [expr {$latch_x - $ry1}]
+set r_y [expr {$latch_y - 1.0 - $rx2}]
+place lasrc_loop_r $r_x $r_y 90
+rect metal1 [expr {$r_x + $ry1}] [expr {$r_y + $rx2 - 0.2}] [expr {$r_x + $ry1 + 1.0}] $latch_y
+lassign $r_end(1,0) x y
+set t0 [list [expr {$r_x + $y}] [expr {$r_y - $x}]]
+lassign $r_end(1,[expr {$r_segments - 1}]) x y
+set t [list [expr {$r_x + $y}] [expr {$r_y - $x}]]
+
+set c_half [expr {$c_w / 2.0 + 0.6}]
+set c_x [expr {$r_x + $ry2 + 6.0 + $c_half}]
+set c_y [expr {$latch_y - 1.5 - $c_half}]
+place lasrc_loop_c $c_x $c_y
+# top plate out to the left in TopMetal1, down to Metal4
+set cv [expr {$c_x - $c_half - 2.5}]
+set cy [lindex $t 1]
+rect metal6 [expr {$c_x - $c_w / 2.0 + 3.0}] [expr {$cy - 0.9}] [expr {$cv + 0.9}] [expr {$cy + 0.9}]
+centred metal6 $cv $cy 2.8 2.8
+centred metal5 $cv $cy 2.2 2.2
+centred via5 $cv $cy 1.8 1.8
+v4 $cv $cy
+rect metal4 [lindex $t 0] [expr {$cy - 0.15}] $cv [expr {$cy + 0.15}]
+# bottom plate up to the latch's VSS rail
+set cb [expr {$c_x - $c_w / 2.0 + 2.0}]
+rect metal5 [expr {$cb - 0.5}] [expr {$c_y + $c_half - 0.5}] [expr {$cb + 0.5}] [expr {$latch_y + 0.1}]
+stack $cb $latch_y 1 5
+
+# columns joining the blocks, right of both
+set x [expr {max($side_x + $side_width, $latch_x + $latch_width) + 1.0}]
+foreach {net ends} {
+    VSS {side VSS 0 side VSS 1 latch VSS}
+    VDD {side VDD 0 side VDD 1 latch VDD}
+    EN {side EN 0 side EN 1 latch EN}
+    ENB {side ENB 0 side ENB 1 latch ENB}
+    ICH {side ICH 0 side ICH 1}
+    SETB {side OUT 0 latch SETB}
+    RSTB {side OUT 1 latch RSTB}
+    NA {side NA 0 latch NA}
+    NB {side NA 1 latch NB}
+    PA {side PA 0 latch PA}
+    PB {side PA 1 latch PB}
+    IBC1 {side IB 0}
+    IBC2 {side IB 1}
+    CLK_OUT {latch CLK_OUT}
+} {
+    set points {}
+    foreach {block track mirror} $ends {
+        if {$block eq "side"} {
+            lappend points [track_at $side $track $side_x [expr {$mirror ? -$side_y : $side_y}] $mirror]
+        } else {
+            lappend points [track_at $latch $track $latch_x $latch_y]
+        }
+    }
+    if {$block eq "latch"} { lappend points [track_at $latch $track $latch_x $latch_y] }
+    join_at $x $points
+    tag $net metal4 $x [lindex $points 0 1]
+    set x [expr {$x + 0.8}]
+}
+
+# T0 and T up into the latch's channel, T from the capacitor's via
+foreach {point track} [list $t0 T0 [list $cv $cy] T] {
+    lassign $point px py
+    lassign [track_at $latch $track $latch_x $latch_y] tx ty
+    rect metal3 [expr {min($tx, $px) - 0.15}] [expr {$ty - 0.15}] [expr {max($tx, $px) + 0.15}] [expr {$ty + 0.15}]
+    v3 $px $ty
+    m4 $px $py $ty
+}
+tag xl_t metal4 [expr {[lindex $t 0] + 1.0}] [lindex $t 1]
+
+foreach {net track} {xl_q Q xl_qb QB} {
+    lassign [track_at $latch $track $latch_x $latch_y] tx ty
+    tag $net metal3 [expr {$tx - 0.3}] $ty
+}
+
+save lasrc_loop
+gds write ../lasrc_loop.gds
+quit -noprompt
