@@ -136,6 +136,13 @@ proc dev {name d g s {extra {}}} {
     lassign $SIZE($key) model w l nf m
     set kind [expr {[string match *nmos $model] ? "n" : "p"}]
     set cell $B(name)_$name
+    # one finger alone, for common-centroid patterns
+    if {[dict exists $extra finger]} {
+        set w [expr {$w / double($nf)}]
+        set nf 1
+        set extra [dict remove $extra finger]
+        append cell _f
+    }
     if {![info exists B(info,$name)]} {
         set finger [expr {$w / double($nf)}]
         set params [list w $finger l $l nf $nf viagate 0 conn_gates [expr {$nf > 1}]]
@@ -152,6 +159,15 @@ proc dev {name d g s {extra {}}} {
     lappend B(items) [list dev $cell $kind [expr {$w / double($nf)}] $x $info $d $g $s $nf]
     # gate landing past the last column, then the space to the next device
     set B(x) [expr {$x + $x2 + 0.9}]
+}
+
+# Queue a dummy: a shorted copy of a device's finger with every terminal on net.
+proc dummy {name net} {
+    global B SIZE
+    set key $B(netlist),$name
+    lassign $SIZE($key) model w l nf m
+    set SIZE($B(netlist),${name}_dummy) [list $model [expr {$w / double($nf)}] $l 1 1]
+    dev ${name}_dummy $net $net $net
 }
 
 # Queue a tie from a row's rail onto the rail net's track.
@@ -416,12 +432,60 @@ foreach {a b} {XNA XNB XPA XPB XSP1 XSP2 XSN1 XSN2} {
 }
 
 load lasrc_loop_side -silent
-block_start side loop 0 0 {VSS A NA ICH IB EN ENB OUT PA VDD}
+block_start side cmp 0 0 {VSS A VHR NA ENB OUT D1 D2 E1 E2 P1 P2 TAIL IB EN ICH PA VDD}
 tie n
+tie p
+
+# switches and standby devices
 dev XNA A NA VSS
 dev XPA A PA ICH
 dev XSP1 IB EN VDD
 dev XSN1 OUT ENB VSS
+
+# comparator bias and tail
+dev XMB IB IB VDD
+for {set i 0} {$i < [lindex $SIZE(cmp,XMT) 4]} {incr i} { dev XMT TAIL IB VDD }
+
+# input pair ABBA in a well of its own at the tail, dummies at the ends
+well TAIL
+dummy XM1 TAIL
+set pair_fingers [lindex $SIZE(cmp,XM1) 3]
+if {$pair_fingers % 2 || $SIZE(cmp,XM1) ne $SIZE(cmp,XM2)} {
+    error "the input pair needs equal devices with an even finger count"
+}
+foreach {name gate drain} {XM1 A D1 XM2 VHR D2 XM2 VHR D2 XM1 A D1} {
+    for {set i 0} {$i < $pair_fingers / 2} {incr i} {
+        dev $name $drain $gate TAIL {finger 1}
+    }
+}
+dummy XM1 TAIL
+tie p
+well VDD
+
+# first loads, ABBA twice, dummies at the ends
+dummy XM3 VSS
+foreach {name gate drain} {XM3 D1 D1 XM4 D2 D2 XM4 D2 D2 XM3 D1 D1 XM3X D2 D1 XM4X D1 D2 XM4X D1 D2 XM3X D2 D1} {
+    dev $name $drain $gate VSS
+}
+dummy XM3 VSS
+
+# second stage
+foreach {name gate drain} {XM5 D1 P1 XM6 D2 P2 XM6 D2 P2 XM5 D1 P1} { dev $name $drain $gate VSS }
+dev XM7 P1 P1 VDD
+dev XM8 P2 P2 VDD
+dev XM7X P1 P2 VDD
+dev XM8X P2 P1 VDD
+
+# third stage
+foreach {name gate drain} {XM9 P1 E1 XM10 P2 E2 XM10 P2 E2 XM9 P1 E1} { dev $name $drain $gate VDD }
+foreach {name gate drain} {XM11 E1 E1 XM12 E2 E2 XM12 E2 E2 XM11 E1 E1} { dev $name $drain $gate VSS }
+dev XM11X E1 E2 VSS
+dev XM12X E2 E1 VSS
+
+# push-pull output
+dev XOP OUT P1 VDD
+for {set i 0} {$i < [lindex $SIZE(cmp,XON) 4]} {incr i} { dev XON OUT E2 VSS }
+tie n
 tie p
 set side [block_end]
 set side_width $B(x_end)
@@ -666,6 +730,7 @@ foreach {net ends} {
     EN {side EN 0 side EN 1 latch EN}
     ENB {side ENB 0 side ENB 1 latch ENB}
     ICH {side ICH 0 side ICH 1}
+    VHR {side VHR 0 side VHR 1}
     SETB {side OUT 0 latch SETB}
     RSTB {side OUT 1 latch RSTB}
     NA {side NA 0 latch NA}
