@@ -105,25 +105,28 @@ proc place {cell x y {orient ""}} {
 # ---------------------------------------------------------------- device rows
 #
 # A block is an NMOS row on a VSS tap rail, a PMOS row in a well under its
-# tap rail, and a channel between them with one Metal3 track a net. Each
-# terminal drops a Metal2 stub onto its net's track, except those on the rail
-# of their row, which join it in Metal1. Devices take x positions of their
-# own, so no two stubs share a column.
+# tap rail, and a channel between them with one Metal3 track a net (nets
+# whose spans do not meet may share one). Each terminal reaches its net's
+# track by a stub: from the NMOS row in Metal2 up, from the PMOS row in
+# Metal4 down, through a band of Via2 and Via3 above the channel. So NMOS
+# stubs only meet NMOS stubs, and the two rows fill their x positions apart.
+# Terminals on their row's rail join it in Metal1.
 
-# Start a block in the current cell at (x, y): y is the VSS rail's centre.
+# Start a block in the current cell with its VSS rail's centre at (x, y).
 proc block_start {name netlist x y tracks} {
     global B
     array unset B
     set B(name) $name
     set B(netlist) $netlist
     set B(x0) $x
-    set B(x) [expr {$x + 1.0}]
+    set B(xn) [expr {$x + 1.0}]
+    set B(xp) [expr {$x + 1.0}]
     set B(y0) $y
     set B(tracks) $tracks
     set B(items) {}
     set B(wells) {}
     set B(well_net) VDD
-    set B(well_x) $B(x)
+    set B(well_x) $B(xp)
 }
 
 # Queue one device of the block's netlist by instance name, with nets d g s
@@ -143,7 +146,7 @@ proc dev {name d g s {extra {}}} {
         set extra [dict remove $extra finger]
         append cell _f
     }
-    if {![info exists B(info,$name)]} {
+    if {![info exists B(info,$cell)]} {
         set finger [expr {$w / double($nf)}]
         set params [list w $finger l $l nf $nf viagate 0 conn_gates [expr {$nf > 1}]]
         if {$kind eq "n"} {
@@ -151,14 +154,14 @@ proc dev {name d g s {extra {}}} {
         } else {
             lappend params topc 0 botc 1
         }
-        set B(info,$name) [kit_cell $cell $model [concat $params $extra]]
+        set B(info,$cell) [kit_cell $cell $model [concat $params $extra]]
     }
-    set info $B(info,$name)
+    set info $B(info,$cell)
     lassign [lindex $info 0] x1 y1 x2 y2
-    set x [expr {$B(x) - $x1}]
+    set x [expr {$B(x$kind) - $x1}]
     lappend B(items) [list dev $cell $kind [expr {$w / double($nf)}] $x $info $d $g $s $nf]
     # gate landing past the last column, then the space to the next device
-    set B(x) [expr {$x + $x2 + 0.9}]
+    set B(x$kind) [expr {$x + $x2 + 0.9}]
 }
 
 # Queue a dummy: a shorted copy of a device's finger with every terminal on net.
@@ -173,30 +176,36 @@ proc dummy {name net} {
 # Queue a tie from a row's rail onto the rail net's track.
 proc tie {kind} {
     global B
-    lappend B(items) [list tie $kind [expr {$B(x) + 0.2}]]
-    set B(x) [expr {$B(x) + 0.9}]
+    lappend B(items) [list tie $kind [expr {$B(x$kind) + 0.2}]]
+    set B(x$kind) [expr {$B(x$kind) + 0.9}]
+}
+
+# Line both rows up at the further of the two.
+proc align {} {
+    global B
+    set B(xn) [set B(xp) [expr {max($B(xn), $B(xp))}]]
 }
 
 # Start a new well in the PMOS row, tied to net.
 proc well {net} {
     global B
-    lappend B(wells) [list $B(well_x) [expr {$B(x) - 0.2}] $B(well_net)]
-    set B(x) [expr {$B(x) + 2.2}]
+    lappend B(wells) [list $B(well_x) [expr {$B(xp) - 0.2}] $B(well_net)]
+    set B(xp) [expr {$B(xp) + 2.2}]
     set B(well_net) $net
-    set B(well_x) $B(x)
+    set B(well_x) $B(xp)
 }
 
-proc add_stub {net x y} {
+proc add_stub {net x y kind} {
     global B
-    lappend B(stub,$net) [list $x $y]
+    lappend B(stub,$net) [list $x $y $kind]
 }
 
 # Place the queued devices and draw rails, stubs and tracks. Returns the
 # block's track positions: net -> {x1 x2 y}.
 proc block_end {} {
     global B track_pitch track_width stub_width
-    lappend B(wells) [list $B(well_x) $B(x) $B(well_net)]
-    set x_end [expr {$B(x) + 0.5}]
+    set x_end [expr {max($B(xn), $B(xp)) + 0.5}]
+    lappend B(wells) [list $B(well_x) [expr {$x_end - 0.5}] $B(well_net)]
 
     # rows: NMOS diffusion bottoms and PMOS diffusion tops on common lines
     set y_n [expr {$B(y0) + 1.1}]
@@ -214,7 +223,9 @@ proc block_end {} {
     }
     set n_tracks [llength $B(tracks)]
     set y_track0 [expr {$n_top + 1.0}]
-    set y_channel_top [expr {$y_track0 + ($n_tracks - 1) * $track_pitch + 1.0}]
+    set y_via2 [expr {$y_track0 + ($n_tracks - 1) * $track_pitch + 1.2}]
+    set y_via3 [expr {$y_via2 - 0.5}]
+    set y_channel_top [expr {$y_via2 + 0.6}]
     set y_p [expr {$y_channel_top + $p_depth}]
     set y_vdd [expr {$y_p + 1.0}]
     set B(y_vdd) $y_vdd
@@ -239,7 +250,6 @@ proc block_end {} {
         rect nsd $wx1 [expr {$y_vdd - 0.3}] $wx2 [expr {$y_vdd + 0.3}]
         rect nsc [expr {$wx1 + 0.2}] [expr {$y_vdd - 0.1}] [expr {$wx2 - 0.2}] [expr {$y_vdd + 0.1}]
         rect metal1 $wx1 [expr {$y_vdd - 0.25}] $wx2 [expr {$y_vdd + 0.25}]
-        set B(rail,$wx1) $net
     }
 
     foreach item $B(items) {
@@ -248,12 +258,12 @@ proc block_end {} {
             if {$kind eq "n"} {
                 centred via1 $x $B(y0) 0.2 0.2
                 centred metal2 $x $B(y0) 0.2 0.32
-                add_stub VSS $x $B(y0)
+                add_stub VSS $x $B(y0) n
             } else {
                 set net [rail_net $x]
                 centred via1 $x $y_vdd 0.2 0.2
                 centred metal2 $x $y_vdd 0.2 0.32
-                add_stub $net $x $y_vdd
+                add_stub $net $x $y_vdd p
             }
             continue
         }
@@ -295,7 +305,7 @@ proc block_end {} {
                 rect metal1 [expr {$lx - 0.15}] [expr {min($ly, $y_rail)}] [expr {$lx + 0.15}] [expr {max($ly, $y_rail)}]
                 centred metal2 $lx $ly 0.2 0.8
             } else {
-                add_stub $net $lx $ly
+                add_stub $net $lx $ly $kind
                 # a narrow finger's contact alone is short of the Metal1 area
                 set away [expr {$kind eq "n" ? -0.4 : 0.4}]
                 rect metal1 [expr {$lx - 0.15}] [expr {min($ly, $ly + $away)}] [expr {$lx + 0.15}] [expr {max($ly, $ly + $away)}]
@@ -316,7 +326,7 @@ proc block_end {} {
         centred metal1 $x_land $gy 0.36 0.36
         centred via1 $x_land $gy 0.2 0.2
         centred metal2 $x_land $gy 0.2 0.32
-        add_stub $g $x_land $gy
+        add_stub $g $x_land $gy $kind
     }
 
     # stubs and tracks; nets that share a track must not overlap
@@ -330,14 +340,23 @@ proc block_end {} {
             set yt $B(track,$net)
             set tx1 1e9; set tx2 -1e9
             foreach at $B(stub,$net) {
-                lassign $at sx sy
-                set sy1 [expr {min($sy, $yt - $track_width / 2)}]
-                set sy2 [expr {max($sy, $yt + $track_width / 2)}]
-                if {$sy2 - $sy1 < 0.8} {
-                    if {$sy < $yt} { set sy2 [expr {$sy1 + 0.8}] } else { set sy1 [expr {$sy2 - 0.8}] }
+                lassign $at sx sy kind
+                if {$kind eq "n"} {
+                    set sy1 [expr {min($sy, $yt - $track_width / 2)}]
+                    set sy2 [expr {max($sy + 0.4, $yt + $track_width / 2)}]
+                    rect metal2 [expr {$sx - $stub_width / 2}] $sy1 [expr {$sx + $stub_width / 2}] $sy2
+                    centred via2 $sx $yt $stub_width $track_width
+                } else {
+                    rect metal2 [expr {$sx - $stub_width / 2}] [expr {$y_via2 - $track_width / 2}] \
+                        [expr {$sx + $stub_width / 2}] [expr {max($sy, $y_via2 + 0.5)}]
+                    centred via2 $sx $y_via2 $stub_width $track_width
+                    rect metal3 [expr {$sx - $stub_width / 2}] [expr {$y_via3 - 0.2}] \
+                        [expr {$sx + $stub_width / 2}] [expr {$y_via2 + 0.2}]
+                    centred via3 $sx $y_via3 $stub_width $track_width
+                    rect metal4 [expr {$sx - $stub_width / 2}] [expr {$yt - $track_width / 2}] \
+                        [expr {$sx + $stub_width / 2}] [expr {$y_via3 + $track_width / 2}]
+                    centred via3 $sx $yt $stub_width $track_width
                 }
-                rect metal2 [expr {$sx - $stub_width / 2}] $sy1 [expr {$sx + $stub_width / 2}] $sy2
-                centred via2 $sx $yt $stub_width $track_width
                 set tx1 [expr {min($tx1, $sx)}]
                 set tx2 [expr {max($tx2, $sx)}]
             }
@@ -432,21 +451,25 @@ foreach {a b} {XNA XNB XPA XPB XSP1 XSP2 XSN1 XSN2} {
 }
 
 load lasrc_loop_side -silent
-block_start side cmp 0 0 {VSS A VHR NA ENB OUT D1 D2 E1 E2 P1 P2 TAIL IB EN ICH PA VDD}
+# Tracks lie near the row that holds most of their terminals, to keep the
+# stubs of the comparator's inner nodes short.
+block_start side cmp 0 0 {VSS E2 E1 D1 D2 OUT ENB NA A VHR ICH PA EN P1 P2 IB TAIL VDD}
 tie n
 tie p
 
-# switches and standby devices
+# switches beside the plate
 dev XNA A NA VSS
 dev XPA A PA ICH
-dev XSP1 IB EN VDD
-dev XSN1 OUT ENB VSS
+align
 
-# comparator bias and tail
+# comparator bias and tail, bias standby
+dev XSP1 IB EN VDD
 dev XMB IB IB VDD
 for {set i 0} {$i < [lindex $SIZE(cmp,XMT) 4]} {incr i} { dev XMT TAIL IB VDD }
+align
 
-# input pair ABBA in a well of its own at the tail, dummies at the ends
+# input pair ABBA in a well of its own at the tail, over its first loads,
+# ABBA twice; dummies at the ends of both
 well TAIL
 dummy XM1 TAIL
 set pair_fingers [lindex $SIZE(cmp,XM1) 3]
@@ -460,14 +483,13 @@ foreach {name gate drain} {XM1 A D1 XM2 VHR D2 XM2 VHR D2 XM1 A D1} {
 }
 dummy XM1 TAIL
 tie p
-well VDD
-
-# first loads, ABBA twice, dummies at the ends
 dummy XM3 VSS
 foreach {name gate drain} {XM3 D1 D1 XM4 D2 D2 XM4 D2 D2 XM3 D1 D1 XM3X D2 D1 XM4X D1 D2 XM4X D1 D2 XM3X D2 D1} {
     dev $name $drain $gate VSS
 }
 dummy XM3 VSS
+align
+well VDD
 
 # second stage
 foreach {name gate drain} {XM5 D1 P1 XM6 D2 P2 XM6 D2 P2 XM5 D1 P1} { dev $name $drain $gate VSS }
@@ -475,16 +497,17 @@ dev XM7 P1 P1 VDD
 dev XM8 P2 P2 VDD
 dev XM7X P1 P2 VDD
 dev XM8X P2 P1 VDD
+align
 
-# third stage
+# third stage and push-pull output
 foreach {name gate drain} {XM9 P1 E1 XM10 P2 E2 XM10 P2 E2 XM9 P1 E1} { dev $name $drain $gate VDD }
 foreach {name gate drain} {XM11 E1 E1 XM12 E2 E2 XM12 E2 E2 XM11 E1 E1} { dev $name $drain $gate VSS }
 dev XM11X E1 E2 VSS
 dev XM12X E2 E1 VSS
-
-# push-pull output
 dev XOP OUT P1 VDD
 for {set i 0} {$i < [lindex $SIZE(cmp,XON) 4]} {incr i} { dev XON OUT E2 VSS }
+dev XSN1 OUT ENB VSS
+align
 tie n
 tie p
 set side [block_end]
@@ -493,123 +516,132 @@ set side_height [expr {$B(y_vdd) + 0.8}]
 save lasrc_loop_side
 
 # ---------------------------------------------------------------- latch and drivers
+#
+# Groups stand in the order of the signal, each with its NMOS under its PMOS.
+# The groups that SETB and RSTB drive come last, next to the comparators'
+# outputs.
 
 load lasrc_loop_latch -silent
 block_start latch latch 0 0 {
     VSS
-    {ENL TS Q1 B1 CQ AY1 FY1 CY1 DY1}
-    {Q2 B2 CQB AY2 FY2 CY2 DY2}
+    {ENL TS CQ Q1 B1 AY1 FY1 CY1 DY1}
+    {CQB Q2 B2 AY2 FY2 CY2 DY2}
     {QX BX AZ FZ CY3 DZ}
     {NAX NBX PAX PBX}
-    EN ENB T0 T HOLDB HOLD SETB RSTB Q QB NAN NBN PAN PBN NA NB PA PB CLK_OUT VDD
+    T0 T EN ENB HOLDB HOLD NAN NBN PAN PBN CLK_OUT Q QB NA NB PA PB SETB RSTB VDD
 }
 tie n
 tie p
 
-# standby inverter of the loop
+# standby inverter of the loop, enable buffer, start-up timer
 dev XSIN ENB EN VSS
 dev XSIP ENB EN VDD
-
-# enable buffer and start-up timer
 dev XE1N ENL EN VSS
 dev XE1P ENL EN VDD
-dev XTP T0 ENL VDD
 dev XTN T ENL VSS
+dev XTP T0 ENL VDD
+align
 
 # threshold detector and hold
-dev XDP TS T VDD
 # its long gate's pad would reach over the narrow contacts
 dev XDN TS T VSS {polycov 50}
+dev XDP TS T VDD
 dev XH1N HOLDB TS VSS
 dev XH1P HOLDB TS VDD
 dev XH2N HOLD HOLDB VSS
 dev XH2P HOLD HOLDB VDD
+align
 
-# latch, Q half
-dev XQ1N Q SETB Q1
-dev XQ1P Q SETB QX
-dev XQ4N Q HOLD Q1
-dev XQ4P QX HOLD VDD
-dev XQ2N Q1 QB Q2
-dev XQ2P Q QB VDD
-dev XQ3N Q2 VDD VSS
-dev XQ3P Q VDD VDD
-
-# latch, QB half
-dev XB1N QB RSTB B1
-dev XB1P QB RSTB BX
-dev XB4N QB HOLD B1
-dev XB4P BX HOLD VDD
-dev XB2N B1 Q B2
-dev XB2P QB Q VDD
-dev XB3N B2 HOLDB VSS
-dev XB3P QB HOLDB VDD
+# switch gate senses
+foreach {n p gate out} {XV1N XV1P NA NAN XV2N XV2P NB NBN XV3N XV3P PA PAN XV4N XV4P PB PBN} {
+    dev $n $out $gate VSS
+    dev $p $out $gate VDD
+}
+align
 
 # output buffer
 dev XO1N CQ Q VSS
 dev XO1P CQ Q VDD
 dev XO2N CLK_OUT CQ VSS
 dev XO2P CLK_OUT CQ VDD
+align
 dev XO3N CQB QB VSS
 dev XO3P CQB QB VDD
+align
 
-# switch gate senses
-dev XV1N NAN NA VSS
-dev XV1P NAN NA VDD
-dev XV2N NBN NB VSS
-dev XV2P NBN NB VDD
-dev XV3N PAN PA VSS
-dev XV3P PAN PA VDD
-dev XV4N PBN PB VSS
-dev XV4P PBN PB VDD
+# latch, Q half
+dev XQ1N Q SETB Q1
+dev XQ4N Q HOLD Q1
+dev XQ2N Q1 QB Q2
+dev XQ3N Q2 VDD VSS
+dev XQ1P Q SETB QX
+dev XQ4P QX HOLD VDD
+dev XQ2P Q QB VDD
+dev XQ3P Q VDD VDD
+align
+
+# latch, QB half
+dev XB1N QB RSTB B1
+dev XB4N QB HOLD B1
+dev XB2N B1 Q B2
+dev XB3N B2 HOLDB VSS
+dev XB1P QB RSTB BX
+dev XB4P BX HOLD VDD
+dev XB2P QB Q VDD
+dev XB3P QB HOLDB VDD
+align
 
 # NA driver
 dev XA1N NAX Q AY1
 dev XA2N AY1 NBN AY2
 dev XA3N AY2 RSTB VSS
 dev XA4N NAX HOLD VSS
+dev XA5N NA NAX VSS
 dev XA1P AZ Q VDD
 dev XA2P AZ NBN VDD
 dev XA3P AZ RSTB VDD
 dev XA4P NAX HOLD AZ
-dev XA5N NA NAX VSS
 dev XA5P NA NAX VDD
+align
 
 # NB driver
 dev XF1N NBX QB FY1
 dev XF2N FY1 NAN FY2
 dev XF3N FY2 SETB VSS
 dev XF4N NBX HOLD VSS
+dev XF5N NB NBX VSS
 dev XF1P FZ QB VDD
 dev XF2P FZ NAN VDD
 dev XF3P FZ SETB VDD
 dev XF4P NBX HOLD FZ
-dev XF5N NB NBX VSS
 dev XF5P NB NBX VDD
+align
 
 # PA driver
 dev XC1N PAX Q CY1
 dev XC2N CY1 PBN CY2
 dev XC3N CY2 RSTB CY3
 dev XC4N CY3 HOLDB VSS
+dev XC5N PA PAX VSS
 dev XC1P PAX Q VDD
 dev XC2P PAX PBN VDD
 dev XC3P PAX RSTB VDD
 dev XC4P PAX HOLDB VDD
-dev XC5N PA PAX VSS
 dev XC5P PA PAX VDD
+align
 
 # PB driver
 dev XD1N PBX QB DY1
 dev XD2N DY1 PAN DY2
 dev XD3N DY2 SETB VSS
 dev XD4N PBX HOLD VSS
+dev XD5N PB PBX VSS
 dev XD1P DZ QB VDD
 dev XD2P DZ PAN VDD
 dev XD3P DZ SETB VDD
 dev XD4P PBX HOLD DZ
-dev XD5N PB PBX VSS
 dev XD5P PB PBX VDD
+align
 
 tie n
 tie p
@@ -665,50 +697,50 @@ set side_y 1.0
 place lasrc_loop_side $side_x $side_y
 place lasrc_loop_side $side_x [expr {-$side_y}] v
 
-# plate wires, mirror images: A from the top plate, B from the bottom plate
+# plate wires, mirror images: A from the top plate, B from the bottom plate,
+# down to Metal3 before the side and along the plate's track
 lassign [track_at $side A $side_x $side_y 0 left] ax ay
-set x5 [expr {$ct_edge + 2.5}]
-set x4 [expr {$x5 + 2.0}]
+set x5 [expr {$ct_edge + 3.0}]
+set x3 [expr {$side_x - 1.0}]
 rect metal6 [expr {$ct_side / 2.0 - 3.0}] [expr {$ay - 0.9}] [expr {$x5 + 0.9}] [expr {$ay + 0.9}]
 centred metal6 $x5 $ay 2.8 2.8
 centred metal5 $x5 $ay 2.2 2.2
 centred via5 $x5 $ay 1.8 1.8
-m5 $ay $x5 $x4
-v4 $x4 $ay
-rect metal4 $x4 [expr {$ay - 0.15}] [expr {$ax + 1.0}] [expr {$ay + 0.15}]
-rect metal3 $ax [expr {$ay - 0.15}] [expr {$ax + 1.0}] [expr {$ay + 0.15}]
-v3 [expr {$ax + 0.85}] $ay
 set by [expr {-$ay}]
-m5 $by [expr {$ct_edge - 0.5}] $x4
-v4 $x4 $by
-rect metal4 $x4 [expr {$by - 0.15}] [expr {$ax + 1.0}] [expr {$by + 0.15}]
-rect metal3 $ax [expr {$by - 0.15}] [expr {$ax + 1.0}] [expr {$by + 0.15}]
-v3 [expr {$ax + 0.85}] $by
-tag A metal4 [expr {$x4 + 1.0}] $ay
-tag B metal4 [expr {$x4 + 1.0}] $by
+m5 $by [expr {$ct_edge - 0.5}] $x5
+foreach y [list $ay $by] {
+    m5 $y $x5 [expr {$x3 - 1.0}]
+    v4 [expr {$x3 - 1.0}] $y
+    rect metal4 [expr {$x3 - 1.15}] [expr {$y - 0.15}] [expr {$x3 + 0.15}] [expr {$y + 0.15}]
+    v3 $x3 $y
+    rect metal3 [expr {$x3 - 0.15}] [expr {$y - 0.15}] [expr {$ax + 0.3}] [expr {$y + 0.15}]
+}
+tag A metal5 [expr {$x3 - 1.0}] $ay
+tag B metal5 [expr {$x3 - 1.0}] $by
+puts "plate wires: A and B each [format %.1f [expr {$ax - $ct_edge}]] um from the capacitor's edge to their tracks"
 
 # latch and drivers below
 set latch_x [expr {-$ct_edge}]
 set latch_y [expr {-max($ct_edge, $side_y + $side_height) - 3.0 - $latch_height}]
 place lasrc_loop_latch $latch_x $latch_y
 
-# start-up timer below the latch: the resistor turned a quarter clockwise,
-# (x, y) -> (y, -x), its T0 and T ends on the right; the capacitor beside it
+# start-up timer below the latch: the resistor turned a quarter anticlockwise,
+# (x, y) -> (-y, x), its T0 and T ends on the left; the capacitor beside it
 lassign [lindex $r_info 0] rx1 ry1 rx2 ry2
-set r_x [expr {$latch_x - $ry1}]
+set r_x [expr {$latch_x + 1.5 + $ry2}]
 set r_y [expr {$latch_y - 1.0 - $rx2}]
-place lasrc_loop_r $r_x $r_y 90
-rect metal1 [expr {$r_x + $ry1}] [expr {$r_y + $rx2 - 0.2}] [expr {$r_x + $ry1 + 1.0}] $latch_y
+place lasrc_loop_r $r_x $r_y 270
+rect metal1 [expr {$r_x - $ry2}] [expr {$r_y + $rx2 - 0.2}] [expr {$r_x - $ry2 + 1.0}] $latch_y
 lassign $r_end(1,0) x y
-set t0 [list [expr {$r_x + $y}] [expr {$r_y - $x}]]
+set t0 [list [expr {$r_x - $y}] [expr {$r_y + $x}]]
 lassign $r_end(1,[expr {$r_segments - 1}]) x y
-set t [list [expr {$r_x + $y}] [expr {$r_y - $x}]]
+set t [list [expr {$r_x - $y}] [expr {$r_y + $x}]]
 
 set c_half [expr {$c_w / 2.0 + 0.6}]
-set c_x [expr {$r_x + $ry2 + 6.0 + $c_half}]
+set c_x [expr {$r_x - $ry1 + 6.0 + $c_half}]
 set c_y [expr {$latch_y - 1.5 - $c_half}]
 place lasrc_loop_c $c_x $c_y
-# top plate out to the left in TopMetal1, down to Metal4
+# top plate out to the left in TopMetal1, down to Metal4, along to T's end
 set cv [expr {$c_x - $c_half - 2.5}]
 set cy [lindex $t 1]
 rect metal6 [expr {$c_x - $c_w / 2.0 + 3.0}] [expr {$cy - 0.9}] [expr {$cv + 0.9}] [expr {$cy + 0.9}]
@@ -721,6 +753,18 @@ rect metal4 [lindex $t 0] [expr {$cy - 0.15}] $cv [expr {$cy + 0.15}]
 set cb [expr {$c_x - $c_w / 2.0 + 2.0}]
 rect metal5 [expr {$cb - 0.5}] [expr {$c_y + $c_half - 0.5}] [expr {$cb + 0.5}] [expr {$latch_y + 0.1}]
 stack $cb $latch_y 1 5
+
+# T0 and T up left of the latch and along their tracks; T's column stands
+# nearer, since its run crosses over T0's
+foreach {point track column} [list $t0 T0 [expr {$latch_x - 1.5}] $t T [expr {$latch_x - 0.5}]] {
+    lassign $point px py
+    lassign [track_at $latch $track $latch_x $latch_y 0 left] tx ty
+    rect metal4 $column [expr {$py - 0.15}] $px [expr {$py + 0.15}]
+    m4 $column $py $ty
+    v3 $column $ty
+    rect metal3 [expr {$column - 0.15}] [expr {$ty - 0.15}] [expr {$tx + 0.3}] [expr {$ty + 0.15}]
+}
+tag xl_t metal4 [expr {[lindex $t 0] + 1.0}] [lindex $t 1]
 
 # columns joining the blocks, right of both
 set x [expr {max($side_x + $side_width, $latch_x + $latch_width) + 1.0}]
@@ -754,16 +798,6 @@ foreach {net ends} {
     tag $net metal4 $x [lindex $points 0 1]
     set x [expr {$x + 0.8}]
 }
-
-# T0 and T up into the latch's channel, T from the capacitor's via
-foreach {point track} [list $t0 T0 [list $cv $cy] T] {
-    lassign $point px py
-    lassign [track_at $latch $track $latch_x $latch_y] tx ty
-    rect metal3 [expr {min($tx, $px) - 0.15}] [expr {$ty - 0.15}] [expr {max($tx, $px) + 0.15}] [expr {$ty + 0.15}]
-    v3 $px $ty
-    m4 $px $py $ty
-}
-tag xl_t metal4 [expr {[lindex $t 0] + 1.0}] [lindex $t 1]
 
 foreach {net track} {xl_q Q xl_qb QB} {
     lassign [track_at $latch $track $latch_x $latch_y] tx ty
