@@ -453,7 +453,7 @@ foreach {a b} {XNA XNB XPA XPB XSP1 XSP2 XSN1 XSN2} {
 load lasrc_loop_side -silent
 # Tracks lie near the row that holds most of their terminals, to keep the
 # stubs of the comparator's inner nodes short.
-block_start side cmp 0 0 {VSS E2 E1 D1 D2 OUT ENB NA A VHR ICH PA EN P1 P2 IB TAIL VDD}
+block_start side cmp 0 0 {VSS {D1 E2} OUT {D2 E1} ENB NA A VHR ICH PA EN IB {TAIL P1} P2 VDD}
 tie n
 tie p
 
