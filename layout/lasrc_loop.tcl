@@ -719,13 +719,18 @@ tag A metal5 [expr {$x3 - 1.0}] $ay
 tag B metal5 [expr {$x3 - 1.0}] $by
 puts "plate wires: A and B each [format %.1f [expr {$ax - $ct_edge}]] um from the capacitor's edge to their tracks"
 
-# latch and drivers below
-set latch_x [expr {-$ct_edge}]
+# latch and drivers below the sides, ending where they end, so that the
+# columns that join them stand close to both; the timer's capacitor left of
+# the latch, under the timing capacitor
+set c_half [expr {$c_w / 2.0 + 0.6}]
+set right [expr {$side_x + $side_width}]
+set latch_x [expr {max($right - $latch_width, -$ct_edge + 2.0 * $c_half + 3.0)}]
+set right [expr {max($right, $latch_x + $latch_width)}]
 set latch_y [expr {-max($ct_edge, $side_y + $side_height) - 3.0 - $latch_height}]
 place lasrc_loop_latch $latch_x $latch_y
 
-# start-up timer below the latch: the resistor turned a quarter anticlockwise,
-# (x, y) -> (-y, x), its T0 and T ends on the left; the capacitor beside it
+# start-up timer: the resistor below the latch, turned a quarter
+# anticlockwise, (x, y) -> (-y, x), its T0 and T ends on the left
 lassign [lindex $r_info 0] rx1 ry1 rx2 ry2
 set r_x [expr {$latch_x + 1.5 + $ry2}]
 set r_y [expr {$latch_y - 1.0 - $rx2}]
@@ -736,27 +741,14 @@ set t0 [list [expr {$r_x - $y}] [expr {$r_y + $x}]]
 lassign $r_end(1,[expr {$r_segments - 1}]) x y
 set t [list [expr {$r_x - $y}] [expr {$r_y + $x}]]
 
-set c_half [expr {$c_w / 2.0 + 0.6}]
-set c_x [expr {$r_x - $ry1 + 6.0 + $c_half}]
-set c_y [expr {$latch_y - 1.5 - $c_half}]
+set c_x [expr {$latch_x - 3.0 - $c_half}]
+set c_y [expr {$latch_y + $latch_height - $c_half}]
 place lasrc_loop_c $c_x $c_y
-# top plate out to the left in TopMetal1, down to Metal4, along to T's end
-set cv [expr {$c_x - $c_half - 2.5}]
-set cy [lindex $t 1]
-rect metal6 [expr {$c_x - $c_w / 2.0 + 3.0}] [expr {$cy - 0.9}] [expr {$cv + 0.9}] [expr {$cy + 0.9}]
-centred metal6 $cv $cy 2.8 2.8
-centred metal5 $cv $cy 2.2 2.2
-centred via5 $cv $cy 1.8 1.8
-v4 $cv $cy
-rect metal4 [lindex $t 0] [expr {$cy - 0.15}] $cv [expr {$cy + 0.15}]
-# bottom plate up to the latch's VSS rail
-set cb [expr {$c_x - $c_w / 2.0 + 2.0}]
-rect metal5 [expr {$cb - 0.5}] [expr {$c_y + $c_half - 0.5}] [expr {$cb + 0.5}] [expr {$latch_y + 0.1}]
-stack $cb $latch_y 1 5
 
-# T0 and T up left of the latch and along their tracks; T's column stands
-# nearer, since its run crosses over T0's
-foreach {point track column} [list $t0 T0 [expr {$latch_x - 1.5}] $t T [expr {$latch_x - 0.5}]] {
+# T0 and T up left of the latch and along their tracks; T0's column stands
+# further out, clear of T's run from the resistor
+set t_column [expr {$latch_x - 0.5}]
+foreach {point track column} [list $t0 T0 [expr {$latch_x - 1.5}] $t T $t_column] {
     lassign $point px py
     lassign [track_at $latch $track $latch_x $latch_y 0 left] tx ty
     rect metal4 $column [expr {$py - 0.15}] $px [expr {$py + 0.15}]
@@ -764,10 +756,23 @@ foreach {point track column} [list $t0 T0 [expr {$latch_x - 1.5}] $t T [expr {$l
     v3 $column $ty
     rect metal3 [expr {$column - 0.15}] [expr {$ty - 0.15}] [expr {$tx + 0.3}] [expr {$ty + 0.15}]
 }
-tag xl_t metal4 [expr {[lindex $t 0] + 1.0}] [lindex $t 1]
+tag xl_t metal4 [expr {[lindex $t 0] - 1.0}] [lindex $t 1]
+
+# the capacitor's top plate out to T's column in TopMetal1, down in Metal5,
+# which crosses T0's column
+set cy [expr {$c_y + 4.0}]
+rect metal6 [expr {$c_x + $c_w / 2.0 - 3.0}] [expr {$cy - 1.4}] [expr {$t_column + 0.4}] [expr {$cy + 1.4}]
+centred metal5 [expr {$t_column - 0.6}] $cy 2.0 2.2
+centred via5 [expr {$t_column - 0.7}] $cy 1.8 1.8
+v4 $t_column $cy
+m4 $t_column $cy [lindex $t 1]
+
+# the capacitor's bottom plate along to the latch's VSS rail
+m5 $latch_y [expr {$c_x + $c_half - 0.5}] [expr {$latch_x + 0.3}]
+stack [expr {$latch_x + 0.3}] $latch_y 1 5
 
 # columns joining the blocks, right of both
-set x [expr {max($side_x + $side_width, $latch_x + $latch_width) + 1.0}]
+set x [expr {$right + 1.0}]
 foreach {net ends} {
     VSS {side VSS 0 side VSS 1 latch VSS}
     VDD {side VDD 0 side VDD 1 latch VDD}
