@@ -13,11 +13,13 @@ XN0 nref nref 0 0 sg13_lv_nmos w=2u l=1u m=2
 XN1 ibc1 nref 0 0 sg13_lv_nmos w=2u l=1u
 XN2 ibc2 nref 0 0 sg13_lv_nmos w=2u l=1u
 
-* PMOS mirror: VHR from 20 uA into 5 kOhm of rppd, ICH at 1.375 of the reference
+* VHR from an rppd divider, 0.1 V at 1.2 V
+XR1 vdd vhr 0 rppd w=1u l=211u
+XR2 vhr 0 0 rppd w=1u l=19.2u
+
+* ICH from a PMOS mirror at 1.375 of the reference
 XN3 pref nref 0 0 sg13_lv_nmos w=2u l=1u m=2
 XP0 pref pref vdd vdd sg13_lv_pmos w=4u l=1u m=8
-XP1 vhr pref vdd vdd sg13_lv_pmos w=4u l=1u m=8
-XR2 vhr 0 0 rppd w=1u l=19.2u
 XP2 ichc pref vdd vdd sg13_lv_pmos w=4u l=1u m=11
 Vich ichc ich 0
 
@@ -49,7 +51,7 @@ BLB lkb 0 V=i(vplb)-i(vqlb)
 .option method=gear reltol=1e-4
 
 .control
-tran 0.5n 400n 0 0.2n
+tran 0.5n 700n 0 0.2n
 let half = v(vdd)[0] / 2
 
 * one cycle after 250 ns: B ramps and fires, then A ramps
@@ -67,13 +69,13 @@ meas tran tr2 when v(clk_out)=$&half rise=2 td=$&tsa
 let freq_mhz = 1e-6 / (tr2 - tr1)
 
 * charging current and the plate capacitance that the ramp sees
-meas tran ich avg i(vich) from=250n to=350n
+meas tran ich avg i(vich) from=250n to=450n
 let ich_ua = 1e6 * ich
 let ca_pf = 1e12 * ich * (ta2 - ta1) / 0.1
 
 * off-switch leakage at its peak, as share of ICH
-meas tran lka_max max v(lka) from=250n to=350n
-meas tran lkb_max max v(lkb) from=250n to=350n
+meas tran lka_max max v(lka) from=250n to=450n
+meas tran lkb_max max v(lkb) from=250n to=450n
 let leak_pct = 100 * max(lka_max, lkb_max) / ich
 
 * Ron of the grounded plate while the other ramps, at -50 mV

@@ -768,6 +768,7 @@ v4 $t_column $cy
 m4 $t_column $cy [lindex $t 1]
 
 # the capacitor's bottom plate along to the latch's VSS rail
+rect metal5 [expr {$c_x + $c_half - 1.0}] [expr {min($latch_y - 0.15, $c_y)}] [expr {$c_x + $c_half}] $c_y
 m5 $latch_y [expr {$c_x + $c_half - 0.5}] [expr {$latch_x + 0.3}]
 stack [expr {$latch_x + 0.3}] $latch_y 1 5
 
