@@ -324,6 +324,11 @@ proc block_end {} {
         set gy [expr {$kind eq "n" ? $gy + 0.1 : $gy - 0.1}]
         rect metal1 [expr {$gx1 - 0.13}] [expr {$gy - 0.08}] $x_land [expr {$gy + 0.08}]
         centred metal1 $x_land $gy 0.36 0.36
+        if {$g eq $rail} {
+            # a dummy's gate goes down beside it to the rail
+            rect metal1 [expr {$x_land - 0.15}] [expr {min($gy, $y_rail)}] [expr {$x_land + 0.15}] [expr {max($gy, $y_rail)}]
+            continue
+        }
         centred via1 $x_land $gy 0.2 0.2
         centred metal2 $x_land $gy 0.2 0.32
         add_stub $g $x_land $gy $kind
@@ -382,6 +387,8 @@ proc block_end {} {
         }
     }
     set B(x_end) $x_end
+    dict set ports VSS_rail [list $B(x0) $x_end $B(y0)]
+    dict set ports VDD_rail [list $B(x0) $x_end $y_vdd]
     return $ports
 }
 
@@ -453,8 +460,7 @@ foreach {a b} {XNA XNB XPA XPB XSP1 XSP2 XSN1 XSN2} {
 load lasrc_loop_side -silent
 # Tracks lie near the row that holds most of their terminals, to keep the
 # stubs of the comparator's inner nodes short.
-block_start side cmp 0 0 {VSS {D1 E2} OUT {D2 E1} ENB NA A VHR ICH PA EN IB {TAIL P1} P2 VDD}
-tie n
+block_start side cmp 0 0 {{D1 E2} OUT {D2 E1} ENB NA A VHR ICH PA EN IB {TAIL P1} P2 VDD}
 tie p
 
 # switches beside the plate
@@ -490,6 +496,7 @@ foreach {name gate drain} {XM3 D1 D1 XM4 D2 D2 XM4 D2 D2 XM3 D1 D1 XM3X D2 D1 XM
 dummy XM3 VSS
 align
 well VDD
+tie p
 
 # second stage
 foreach {name gate drain} {XM5 D1 P1 XM6 D2 P2 XM6 D2 P2 XM5 D1 P1} { dev $name $drain $gate VSS }
@@ -508,8 +515,6 @@ dev XOP OUT P1 VDD
 for {set i 0} {$i < [lindex $SIZE(cmp,XON) 4]} {incr i} { dev XON OUT E2 VSS }
 dev XSN1 OUT ENB VSS
 align
-tie n
-tie p
 set side [block_end]
 set side_width $B(x_end)
 set side_height [expr {$B(y_vdd) + 0.8}]
@@ -775,7 +780,7 @@ stack [expr {$latch_x + 0.3}] $latch_y 1 5
 # columns joining the blocks, right of both
 set x [expr {$right + 1.0}]
 foreach {net ends} {
-    VSS {side VSS 0 side VSS 1 latch VSS}
+    VSS {side VSS_rail 0 side VSS_rail 1 latch VSS}
     VDD {side VDD 0 side VDD 1 latch VDD}
     EN {side EN 0 side EN 1 latch EN}
     ENB {side ENB 0 side ENB 1 latch ENB}
@@ -794,12 +799,18 @@ foreach {net ends} {
     set points {}
     foreach {block track mirror} $ends {
         if {$block eq "side"} {
-            lappend points [track_at $side $track $side_x [expr {$mirror ? -$side_y : $side_y}] $mirror]
+            set point [track_at $side $track $side_x [expr {$mirror ? -$side_y : $side_y}] $mirror]
         } else {
-            lappend points [track_at $latch $track $latch_x $latch_y]
+            set point [track_at $latch $track $latch_x $latch_y]
         }
+        if {[string match *_rail $track]} {
+            # a rail rises to Metal3 near its end
+            lassign $point px py
+            set point [list [expr {$px - 1.0}] $py]
+            stack {*}$point 1 3
+        }
+        lappend points $point
     }
-    if {$block eq "latch"} { lappend points [track_at $latch $track $latch_x $latch_y] }
     join_at $x $points
     tag $net metal4 $x [lindex $points 0 1]
     set x [expr {$x + 0.8}]
