@@ -45,7 +45,6 @@ set stub_width 0.2
 # ---------------------------------------------------------------- drawing
 
 proc rect {layer x1 y1 x2 y2} {
-    if {max(abs($x1), abs($y1), abs($x2), abs($y2)) > 1e4} { error "rect $layer $x1 $y1 $x2 $y2 out of range" }
     box values $x1 $y1 $x2 $y2
     paint $layer
 }
@@ -139,12 +138,13 @@ proc dev {name d g s {extra {}}} {
     lassign $SIZE($key) model w l nf m
     set kind [expr {[string match *nmos $model] ? "n" : "p"}]
     set cell $B(name)_$name
-    # one finger alone, for common-centroid patterns
-    if {[dict exists $extra finger]} {
-        set w [expr {$w / double($nf)}]
-        set nf 1
-        set extra [dict remove $extra finger]
-        append cell _f
+    # some of its fingers only, for common-centroid patterns
+    if {[dict exists $extra fingers]} {
+        set part [dict get $extra fingers]
+        set w [expr {$w * $part / double($nf)}]
+        set nf $part
+        set extra [dict remove $extra fingers]
+        append cell _f$part
     }
     if {![info exists B(info,$cell)]} {
         set finger [expr {$w / double($nf)}]
@@ -483,9 +483,7 @@ if {$pair_fingers % 2 || $SIZE(cmp,XM1) ne $SIZE(cmp,XM2)} {
     error "the input pair needs equal devices with an even finger count"
 }
 foreach {name gate drain} {XM1 A D1 XM2 VHR D2 XM2 VHR D2 XM1 A D1} {
-    for {set i 0} {$i < $pair_fingers / 2} {incr i} {
-        dev $name $drain $gate TAIL {finger 1}
-    }
+    dev $name $drain $gate TAIL [list fingers [expr {$pair_fingers / 2}]]
 }
 dummy XM1 TAIL
 tie p
