@@ -29,22 +29,6 @@ XLOOP vdd 0 en ich vhr ibc1 ibc2 clk_out lasrc_loop
 Cload clk_out 0 50f
 XLOAD clk_n clk_out vdd 0 sg13g2_inv_1
 
-* leakage probes: replicas of the off switches at the plate voltages; a twin
-* held far off carries the same capacitive current, so the difference is leakage
-BPA pla 0 V=v(xloop.a)
-BPB plb 0 V=v(xloop.b)
-Voff goff 0 -0.4
-Vpla 0 dla 0
-Vplb 0 dlb 0
-Vqla 0 qla 0
-Vqlb 0 qlb 0
-XRA dla 0 pla 0 sg13_lv_nmos w=12u l=0.13u ng=4
-XRB2 dlb 0 plb 0 sg13_lv_nmos w=12u l=0.13u ng=4
-XQA qla goff pla 0 sg13_lv_nmos w=12u l=0.13u ng=4
-XQB qlb goff plb 0 sg13_lv_nmos w=12u l=0.13u ng=4
-BLA lka 0 V=i(vpla)-i(vqla)
-BLB lkb 0 V=i(vplb)-i(vqlb)
-
 * settled start: hold released, latch reset, plate A starting its ramp
 .ic v(xloop.xl.t)={vdd} v(xloop.xl.q)=0 v(xloop.xl.qb)={vdd} v(xloop.a)=-0.1 v(xloop.b)=0
 
@@ -73,18 +57,13 @@ meas tran ich avg i(vich) from=250n to=450n
 let ich_ua = 1e6 * ich
 let ca_pf = 1e12 * ich * (ta2 - ta1) / 0.1
 
-* off-switch leakage at its peak, as share of ICH
-meas tran lka_max max v(lka) from=250n to=450n
-meas tran lkb_max max v(lkb) from=250n to=450n
-let leak_pct = 100 * max(lka_max, lkb_max) / ich
-
 * Ron of the grounded plate while the other ramps, at -50 mV
 meas tran vga find v(xloop.a) at=$&tb1
 meas tran vgb find v(xloop.b) at=$&ta1
 let ron_ohm = max(vga, vgb) / ich
 let ron_term_pct = 100 * 4 * ron_ohm * 1e-12 * ca_pf * 1e6 * freq_mhz
 
-print freq_mhz ich_ua ca_pf leak_pct ron_ohm ron_term_pct
+print freq_mhz ich_ua ca_pf ron_ohm ron_term_pct
 .endc
 
 .end
