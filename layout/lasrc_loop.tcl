@@ -207,7 +207,7 @@ proc block_end {} {
     set x_end [expr {max($B(xn), $B(xp)) + 0.5}]
     lappend B(wells) [list $B(well_x) [expr {$x_end - 0.5}] $B(well_net)]
 
-    # rows: NMOS diffusion bottoms and PMOS diffusion tops on common lines
+    # rows as high as their highest device
     set y_n [expr {$B(y0) + 1.1}]
     set n_top $y_n
     set p_depth 0.0
@@ -269,12 +269,15 @@ proc block_end {} {
         }
         lassign $item - name kind finger x info d g s nf
         lassign $info box labels
+        # devices stand against the channel, so that their stubs are short
+        # and their rail straps long
+        lassign $box bx1 by1 bx2 by2
         if {$kind eq "n"} {
-            set y [expr {$y_n + $finger / 2.0}]
+            set y [expr {$n_top - $by2}]
             set rail VSS
             set y_rail $B(y0)
         } else {
-            set y [expr {$y_p - $finger / 2.0}]
+            set y [expr {$y_channel_top - $by1}]
             set rail [rail_net $x]
             set y_rail $y_vdd
         }
@@ -413,19 +416,24 @@ proc v4 {x y} { centred via4 $x $y 0.3 0.3 }
 
 # A track's end in the top cell: block ports, instance origin, mirrored or not.
 proc track_at {ports net ox oy {mirror 0} {end right}} {
-    lassign [dict get $ports $net] x1 x2 y
+    lassign [dict get $ports $net] x1 x2 y layer
     set x [expr {$end eq "right" ? $ox + $x2 : $ox + $x1}]
     set y [expr {$mirror ? $oy - $y : $oy + $y}]
-    return [list $x $y]
+    return [list $x $y [expr {$layer eq "" ? 3 : $layer}]]
 }
 
 # Join track ends with one Metal4 column at x, extending each track in Metal3.
 proc join_at {x ends} {
     set ys {}
     foreach end $ends {
-        lassign $end ex ey
-        rect metal3 [expr {min($ex, $x) - 0.15}] [expr {$ey - 0.15}] [expr {max($ex, $x) + 0.15}] [expr {$ey + 0.15}]
-        v3 $x $ey
+        lassign $end ex ey layer
+        if {$layer == 5} {
+            m5 $ey $ex $x
+            v4 $x $ey
+        } else {
+            rect metal3 [expr {min($ex, $x) - 0.15}] [expr {$ey - 0.15}] [expr {max($ex, $x) + 0.15}] [expr {$ey + 0.15}]
+            v3 $x $ey
+        }
         lappend ys $ey
     }
     set y1 [tcl::mathfunc::min {*}$ys]
@@ -457,19 +465,24 @@ foreach {a b} {XNA XNB XPA XPB XSP1 XSP2 XSN1 XSN2} {
     }
 }
 
+# The switches' nets leave their short tracks at once, up to Metal5 in a gap
+# beside the switches, so that the comparator's nets can take the rest of
+# those tracks and the channel stays low. Tracks lie near the row that holds
+# most of their terminals, to keep the stubs of the inner nodes short.
 load lasrc_loop_side -silent
-# Tracks lie near the row that holds most of their terminals, to keep the
-# stubs of the comparator's inner nodes short.
-block_start side cmp 0 0 {{D1 E2} OUT {D2 E1} ENB NA A VHR ICH PA EN IB {TAIL P1} P2 VDD}
+block_start side cmp 0 0 {{NA D1 E2} {PA D2 E1} {ICH OUT} {A ENB} {EN VHR} {IB P2} {TAIL P1} VDD}
 tie p
 
-# switches beside the plate
+# switches beside the plate, bias standby
 dev XNA A NA VSS
 dev XPA A PA ICH
-align
-
-# comparator bias and tail, bias standby
 dev XSP1 IB EN VDD
+align
+set up_nets {NA PA ICH EN IB}
+set up_x [expr {$B(xn) + 0.3}]
+set B(xn) [set B(xp) [expr {$up_x + 0.8 * [llength $up_nets] + 0.5}]]
+
+# comparator bias and tail
 dev XMB IB IB VDD
 for {set i 0} {$i < [lindex $SIZE(cmp,XMT) 4]} {incr i} { dev XMT TAIL IB VDD }
 align
@@ -515,6 +528,16 @@ dev XSN1 OUT ENB VSS
 align
 set side [block_end]
 set side_width $B(x_end)
+foreach net $up_nets {
+    lassign [dict get $side $net] x1 x2 y
+    if {$x2 < $up_x + 0.3} {
+        rect metal3 [expr {$x2 - 0.3}] [expr {$y - 0.15}] [expr {$up_x + 0.15}] [expr {$y + 0.15}]
+    }
+    stack $up_x $y 3 5
+    m5 $y $up_x $side_width
+    dict set side $net [list $x1 $side_width $y 5]
+    set up_x [expr {$up_x + 0.8}]
+}
 set side_height [expr {$B(y_vdd) + 0.8}]
 save lasrc_loop_side
 
@@ -804,8 +827,8 @@ foreach {net ends} {
         if {[string match *_rail $track]} {
             # a rail rises to Metal3 near its end
             lassign $point px py
-            set point [list [expr {$px - 1.0}] $py]
-            stack {*}$point 1 3
+            set point [list [expr {$px - 1.0}] $py 3]
+            stack [lindex $point 0] $py 1 3
         }
         lappend points $point
     }
