@@ -349,11 +349,12 @@ proc block_end {} {
             set tx1 1e9; set tx2 -1e9
             foreach at $B(stub,$net) {
                 lassign $at sx sy kind
+                # stubs run 0.05 um past their via, the cut's end enclosure
                 if {$kind eq "n"} {
-                    set sy1 [expr {min($sy, $yt - $track_width / 2)}]
-                    set sy2 [expr {max($sy + 0.4, $yt + $track_width / 2)}]
+                    set sy1 [expr {min($sy, $yt - 0.15)}]
+                    set sy2 [expr {max($sy + 0.4, $yt + 0.15)}]
                     rect metal2 [expr {$sx - $stub_width / 2}] $sy1 [expr {$sx + $stub_width / 2}] $sy2
-                    centred via2 $sx $yt $stub_width $track_width
+                    centred via2 $sx $yt $stub_width 0.2
                 } else {
                     rect metal2 [expr {$sx - $stub_width / 2}] [expr {$y_via2 - $track_width / 2}] \
                         [expr {$sx + $stub_width / 2}] [expr {max($sy, $y_via2 + 0.5)}]
@@ -361,9 +362,9 @@ proc block_end {} {
                     rect metal3 [expr {$sx - $stub_width / 2}] [expr {$y_via3 - 0.2}] \
                         [expr {$sx + $stub_width / 2}] [expr {$y_via2 + 0.2}]
                     centred via3 $sx $y_via3 $stub_width $track_width
-                    rect metal4 [expr {$sx - $stub_width / 2}] [expr {$yt - $track_width / 2}] \
+                    rect metal4 [expr {$sx - $stub_width / 2}] [expr {$yt - 0.15}] \
                         [expr {$sx + $stub_width / 2}] [expr {$y_via3 + $track_width / 2}]
-                    centred via3 $sx $yt $stub_width $track_width
+                    centred via3 $sx $yt $stub_width 0.2
                 }
                 set tx1 [expr {min($tx1, $sx)}]
                 set tx2 [expr {max($tx2, $sx)}]
