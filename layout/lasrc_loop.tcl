@@ -579,13 +579,6 @@ dev XH2N HOLD HOLDB VSS
 dev XH2P HOLD HOLDB VDD
 align
 
-# switch gate senses
-foreach {n p gate out} {XV1N XV1P NA NAN XV2N XV2P NB NBN XV3N XV3P PA PAN XV4N XV4P PB PBN} {
-    dev $n $out $gate VSS
-    dev $p $out $gate VDD
-}
-align
-
 # output buffer
 dev XO1N CQ Q VSS
 dev XO1P CQ Q VDD
@@ -642,6 +635,13 @@ dev XF2P FZ NAN VDD
 dev XF3P FZ SETB VDD
 dev XF4P NBX HOLD FZ
 dev XF5P NB NBX VDD
+align
+
+# switch gate senses
+foreach {n p gate out} {XV1N XV1P NA NAN XV2N XV2P NB NBN XV3N XV3P PA PAN XV4N XV4P PB PBN} {
+    dev $n $out $gate VSS
+    dev $p $out $gate VDD
+}
 align
 
 # PA driver
