@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim check requirements test signoff pending clean
+.PHONY: sim check requirements test signoff pending crossings clean
 
 sim:
 	signoff sim signoff/lasrc.toml osc --corner typ
@@ -22,6 +22,13 @@ signoff:
 	  signoff run $$config || exit 1; \
 	  echo "$$config: $$(( $$(date +%s) - start )) s wall time"; \
 	done
+
+# each block's shortest bench at the crossings of the ranges, once, outside CI
+CROSSINGS := ss_cold_low,ff_hot_low,ff_cold_high,ss_bcs,ff_wcs
+crossings:
+	mkdir -p build
+	signoff sim crossings/lasrc.toml loop dac cmp loopcell osc --corner $(CROSSINGS) --samples 0 \
+	  --out build/crossings 2>&1 | tee build/crossings.log
 
 pending:
 	@echo "Open items (signoff/pending):"
