@@ -38,14 +38,20 @@ RT6 tv6 trim6 1k
 XPA pd 0 ich vdd sg13_lv_pmos w=8u l=0.13u ng=4
 VPD pd 0 0
 
+* the typical trim code as a voltage, so that the control loop below can read it
+VTC tcode 0 {typ_code}
+
 .control
 shell rm -f dac_codes.txt
 op
 let vhi = v(vdd)
 set vh = "$&vhi"
+let tci = v(tcode)
+set tc = "$&tci"
 setplot const
 set marg = 1
 set ichtyp = 0
+set ratiotyp = 0
 let code = 0
 while code < 128
   let bits = code
@@ -79,32 +85,56 @@ while code < 128
   op
   let ich_a = i(vpd)
   echo "$&code $&ich_a" >> dac_codes.txt
-  if code = 57
+  if code = $tc
     let ich_ua = ich_a * 1e6
     set ichtyp = "$&ich_ua"
+    * ICH over Iref, the current in the master and R1 + R2: the ratio that sets the
+    * frequency, without the op-amp's offset and the string's own error
+    let ratio = ich_a / @n.xvi.xmc.nsg13_lv_pmos[ids]
+    set ratiotyp = "$&ratio"
   end
 
   * margins |Vds| - |Vdsat| from the devices' own vdss (@-device values) for the
-  * unit and cascode of the base path, and of bit 6 when it is on; the steering
-  * switch is ohmic by design, and its drop is printed on its own
+  * unit and cascode of the base path, and of every bit that is on; the steering
+  * switches are ohmic by design, and the base switch's drop is printed on its own
   let m = $marg
   let mu = v(vdd) - v(xd.db) - @n.xd.xb.nsg13_lv_pmos[vdss]
   let mc = v(xd.db) - v(xd.sb) - @n.xd.xbc.nsg13_lv_pmos[vdss]
-  let mu6 = v(vdd) - v(xd.d6) - @n.xd.xu6_0.nsg13_lv_pmos[vdss]
-  let mc6 = v(xd.d6) - v(xd.s6) - @n.xd.xc6.nsg13_lv_pmos[vdss]
+  let mub = vector(7)
+  let mcb = vector(7)
+  let mub[0] = v(vdd) - v(xd.d0) - @n.xd.xu0_0.nsg13_lv_pmos[vdss]
+  let mcb[0] = v(xd.d0) - v(xd.s0) - @n.xd.xc0.nsg13_lv_pmos[vdss]
+  let mub[1] = v(vdd) - v(xd.d1) - @n.xd.xu1_0.nsg13_lv_pmos[vdss]
+  let mcb[1] = v(xd.d1) - v(xd.s1) - @n.xd.xc1.nsg13_lv_pmos[vdss]
+  let mub[2] = v(vdd) - v(xd.d2) - @n.xd.xu2_0.nsg13_lv_pmos[vdss]
+  let mcb[2] = v(xd.d2) - v(xd.s2) - @n.xd.xc2.nsg13_lv_pmos[vdss]
+  let mub[3] = v(vdd) - v(xd.d3) - @n.xd.xu3_0.nsg13_lv_pmos[vdss]
+  let mcb[3] = v(xd.d3) - v(xd.s3) - @n.xd.xc3.nsg13_lv_pmos[vdss]
+  let mub[4] = v(vdd) - v(xd.d4) - @n.xd.xu4_0.nsg13_lv_pmos[vdss]
+  let mcb[4] = v(xd.d4) - v(xd.s4) - @n.xd.xc4.nsg13_lv_pmos[vdss]
+  let mub[5] = v(vdd) - v(xd.d5) - @n.xd.xu5_0.nsg13_lv_pmos[vdss]
+  let mcb[5] = v(xd.d5) - v(xd.s5) - @n.xd.xc5.nsg13_lv_pmos[vdss]
+  let mub[6] = v(vdd) - v(xd.d6) - @n.xd.xu6_0.nsg13_lv_pmos[vdss]
+  let mcb[6] = v(xd.d6) - v(xd.s6) - @n.xd.xc6.nsg13_lv_pmos[vdss]
   if mu < m
     let m = mu
   end
   if mc < m
     let m = mc
   end
-  if code > 63
-    if mu6 < m
-      let m = mu6
+  let bits = code
+  let k = 0
+  while k < 7
+    if bits - 2 * floor(bits / 2) > 0.5
+      if mub[k] < m
+        let m = mub[k]
+      end
+      if mcb[k] < m
+        let m = mcb[k]
+      end
     end
-    if mc6 < m
-      let m = mc6
-    end
+    let bits = floor(bits / 2)
+    let k = k + 1
   end
   set marg = "$&m"
   let code = code + 1
@@ -114,6 +144,7 @@ end
 let margin_mv = $marg * 1e3
 let sw_drop_mv = (v(xd.sb) - v(ich)) * 1e3
 echo "ich_typ_ua = $ichtyp"
+echo "ich_over_iref = $ratiotyp"
 print margin_mv
 print sw_drop_mv
 .endc

@@ -6,8 +6,11 @@
 XIEP enb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XIEN enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* master, 20 uA; L 2 um and 4 um fingers, shared by every copy of VG
-XMP ma VG VDD VDD sg13_lv_pmos w=16u l=2u ng=4
+* master, 20 uA; L 4 um and 3 um fingers, shared by every copy of VG.
+* W/L 3 puts it in strong inversion (gm/Id about 4.7): its threshold error reaches ICH
+* through the DAC copy, and in strong inversion that error falls as 1/L. The gate
+* area stays near the first cut's, so the op-amp output keeps its load.
+XMP ma VG VDD VDD sg13_lv_pmos w=12u l=4u ng=4
 * cascode gate at the 0.2 V tap of R1, so no bias branch and no start-up state
 XMC VFB vc ma ma sg13_lv_pmos w=10u l=0.5u ng=2
 
@@ -22,26 +25,27 @@ CWVG VG VSS 20f
 CWHR VHR VSS 100f
 
 * copy to the NMOS reference, 10 uA
-XPN an VG VDD VDD sg13_lv_pmos w=8u l=2u ng=2
+XPN an VG VDD VDD sg13_lv_pmos w=6u l=4u ng=2
 XPNC vn vc an an sg13_lv_pmos w=5u l=0.5u
-* copy for the exact NMOS cascode bias, 5 uA
-XPS as VG VDD VDD sg13_lv_pmos w=4u l=2u
-XPSC vnc vc as as sg13_lv_pmos w=2.5u l=0.5u
+* copy to the DAC's own NMOS reference, 10 uA; it sets ICH, so it has the
+* master's finger
+XPM am VG VDD VDD sg13_lv_pmos w=6u l=4u ng=2
+XPMC vnd vc am am sg13_lv_pmos w=5u l=0.5u
 * copy for the low NMOS cascode bias, 2.5 uA
-XPV av VG VDD VDD sg13_lv_pmos w=2u l=2u
+XPV av VG VDD VDD sg13_lv_pmos w=1.5u l=4u
 XPVC vncl vc av av sg13_lv_pmos w=1.25u l=0.5u
 
 * NMOS reference, a plain diode of two 5 uA units
 XNR vn vn VSS VSS sg13_lv_nmos w=4u l=2u m=2
 
-* exact cascode bias: a unit and a cascode stacked as diodes, so the cascoded
-* sinks hold their bottom device at Vds = Vgs, as in the reference, at any temperature
-XNS2 vnc vnc vns VSS sg13_lv_nmos w=4u l=0.5u ng=2
-XNS1 vns vns VSS VSS sg13_lv_nmos w=4u l=2u
-
-* low cascode bias, for sinks whose drains sit too low for vnc and whose ratio
-* does not set ICH
+* low cascode bias
 XNV vncl vncl VSS VSS sg13_lv_nmos w=0.5u l=8u
+
+* DAC reference, 10 uA. W8/L16 in strong inversion (gm/Id about 6, 128 um2 a
+* finger): this pair's threshold error goes to ICH one to one. Cascoded like its
+* sink, so both sit at the same Vds well below Vgs, which VBD can hold at slow_cold.
+XNDC vnd vncl nd VSS sg13_lv_nmos w=16u l=0.5u ng=4
+XND nd vnd VSS VSS sg13_lv_nmos w=8u l=16u
 
 * comparator bias sinks, 10 uA each
 XI1C IBC1 vncl i1 VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=2
@@ -49,34 +53,40 @@ XI1 i1 vn VSS VSS sg13_lv_nmos w=4u l=2u m=2
 XI2C IBC2 vncl i2 VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=2
 XI2 i2 vn VSS VSS sg13_lv_nmos w=4u l=2u m=2
 
-* DAC master, 20 uA = 175 units
-* W1/L2 m=69: about 175 units of W2/L10 at typical, a tenth of their gate
-XM1 xm VBD VDD VDD sg13_lv_pmos w=1u l=2u m=69
+* DAC master, 20 uA, about 171 units
+* 114 fingers of W2/L4, as in the DAC's base: 1.5 units of W4/L12 a finger, a ninth
+* of their gate. Fingers, not m=, so that the 4 nm width error is not one draw for the
+* whole master. The count centres ICH(typ_code) / Iref where the first cut had it.
+XM1 xm VBD VDD VDD sg13_lv_pmos w=228u l=4u ng=114
 * same density as the DAC cascodes
-XM1C ym VBDC xm VDD sg13_lv_pmos w=176u l=0.5u ng=20
+XM1C ym VBDC xm VDD sg13_lv_pmos w=342u l=0.5u ng=38
 * PA replica at 20/27 of the loop's PA width: the cascode drain sits where ICH sits.
 * The master branch has no room for it at slow_cold (VFB + Vsg(PA) > VDD), so it is here.
 XPAR VBD VSS ym VDD sg13_lv_pmos w=6u l=0.13u
-XDMC VBD vnc dm VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=4
-XDM dm vn VSS VSS sg13_lv_nmos w=4u l=2u m=4
+XDMC VBD vncl dm VSS sg13_lv_nmos w=32u l=0.5u ng=8
+XDM dm vnd VSS VSS sg13_lv_nmos w=16u l=16u ng=2
 
-* DAC cascode gate, 5 uA diode in strong inversion: the units keep about 0.2 V
-* across them (Vdsat 0.12 to 0.17 V)
-XBC VBDC VBDC bcp VDD sg13_lv_pmos w=0.85u l=1.2u m=2
+* DAC cascode gate, 5 uA diode in strong inversion. W1.65 sets the units' Vds so that
+* unit and cascode keep equal saturation margins at slow_cold with ICH at code 127
+* (about 112 mV each); at typical and fast_hot the unit keeps 140 mV or more.
+XBC VBDC VBDC bcp VDD sg13_lv_pmos w=1.65u l=1.2u
 XBCW bcp enb VDD VDD sg13_lv_pmos w=1u l=0.13u
 XBCC VBDC vncl bc VSS sg13_lv_nmos w=4u l=0.5u
 XBCS bc vn VSS VSS sg13_lv_nmos w=4u l=2u
 
-* start-up boost: for about 0.3 us after EN a diode at the master's current density
-* (W1/L2 fingers as in the master), with four times its current, is tied to VBD.
-* It has its own node, so opening the wide gate leaves nothing behind on VBD.
-XBP bb bb VDD VDD sg13_lv_pmos w=285u l=2u ng=285
+* start-up boost: for about 0.3 us after EN a diode near the master's current density,
+* with four times its current, is tied to VBD. It has its own node, so opening the wide
+* gate leaves nothing behind on VBD. W1/L2 fingers keep its gate a quarter of the
+* master's finger; at equal density they sit some mV below the master's Vgs, so the
+* count (380, not the 484 of equal density) splits the error between the corners:
+* ICH within -2% (slow_cold) and +2% (fast_hot) when the hold lets go.
+XBP bb bb VDD VDD sg13_lv_pmos w=380u l=2u ng=380
 XBSW bb pulsed bs VSS sg13_lv_nmos w=20u l=0.13u ng=2
 XBSC bs vncb bsc VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=17
 XBS bsc vnb VSS VSS sg13_lv_nmos w=4u l=2u m=17
-* the boost sink has gate lines of its own, a stack like vn and vnc: when it lets go
-* its channel charge would otherwise kick vn and vnc, and with them the DAC master sink
-XPB ab VG VDD VDD sg13_lv_pmos w=4u l=2u
+* the boost sink has gate lines of its own: when it lets go its channel charge would
+* otherwise kick vnd and vncl, and with them the DAC master sink
+XPB ab VG VDD VDD sg13_lv_pmos w=3u l=4u
 XPBC vncb vc ab ab sg13_lv_pmos w=2.5u l=0.5u
 XNB2 vncb vncb vnb VSS sg13_lv_nmos w=4u l=0.5u ng=2
 XNB1 vnb vnb VSS VSS sg13_lv_nmos w=4u l=2u
@@ -104,13 +114,16 @@ XPCP pulseb pulse VDD VDD sg13_lv_pmos w=2u l=0.13u
 XPCN pulseb pulse VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPDP pulsed pulseb VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPDN pulsed pulseb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* timer capacitor to VDD while EN is low, so that the pulse also comes when EN rises
+* soon after power-up: through the 0.36 us RC alone it would still be near VSS
+XRDC rd EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * power-down clamps
 XQBD VBD EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 * VBDC rests low, so that its diode pulls it up fast at EN
 XQBC VBDC enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XQN vn enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XQNC vnc enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XQND vnd enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XQNL vncl enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XQNB vncb enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XQBP bcp enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
