@@ -44,6 +44,8 @@ XNV vncl vncl VSS VSS sg13_lv_nmos w=0.5u l=8u
 * DAC reference, 10 uA. W8/L16 in strong inversion (gm/Id about 6, 128 um2 a
 * finger): this pair's threshold error goes to ICH one to one. Cascoded like its
 * sink, so both sit at the same Vds well below Vgs, which VBD can hold at slow_cold.
+* At fast_hot XNDC and XPMC leave saturation by tens of mV; XND and XDM still sit
+* within 40 mV of each other, and ICH / Iref moves 0.4% from typical.
 XNDC vnd vncl nd VSS sg13_lv_nmos w=16u l=0.5u ng=4
 XND nd vnd VSS VSS sg13_lv_nmos w=8u l=16u
 
@@ -56,7 +58,7 @@ XI2 i2 vn VSS VSS sg13_lv_nmos w=4u l=2u m=2
 * DAC master, 20 uA, about 171 units
 * 114 fingers of W2/L4, as in the DAC's base: 1.5 units of W4/L12 a finger, a ninth
 * of their gate. Fingers, not m=, so that the 4 nm width error is not one draw for the
-* whole master. The count centres ICH(typ_code) / Iref where the first cut had it.
+* whole master. The count keeps ICH(typ_code) / Iref within 0.3% of the first cut's.
 XM1 xm VBD VDD VDD sg13_lv_pmos w=228u l=4u ng=114
 * same density as the DAC cascodes
 XM1C ym VBDC xm VDD sg13_lv_pmos w=342u l=0.5u ng=38
