@@ -107,16 +107,29 @@ the three corners (osc bench).
 
 ## Comparator speed, current and offset (open)
 
-What failed: the comparator delay was 1.09 ns at typ against the plan's 0.8 ns (cmp bench, first
-full `signoff run`), its delay moved 72 ps over supply against 40 ps, it draws about 110 uA
-against 90 uA, and its offset is 10.7 mV (1 sigma, a hand run of 16 seeds), which with two
-comparators is about 7.6% of frequency before trim.
+What failed: the first-cut comparator's delay was 1.09 ns at typ against the plan's 0.8 ns (cmp
+bench, first full `signoff run`), its delay moved 72 ps over supply against 40 ps, it draws about
+110 uA against 60 uA, and its trip level spreads 12.7 mV (1 sigma, 20 seeds of the cmp deck at
+typ), which with two comparators spreads the untrimmed frequency by 6.6 to 8.4%.
 
-Cause: four gain stages, each costing 0.15 to 0.4 ns at this current; stage currents that rise
-with supply; small first-stage loads.
+Cause: a small input pair (W3/L0.13) and small first loads set the offset; four gain stages,
+each costing 0.15 to 0.4 ns at this current, set the delay.
 
-Fix: not yet. The comparator_delay row stands in signoff/pending, and the offset's share of the
-trim reach is listed there too.
+Second attempt, an offset-first redesign (not taken): an input pair of three W16/L0.5 fingers a
+side with PMOS cascodes and rppd loads, a second resistor-loaded stage, a third with
+cross-coupled NMOS loads, and a slope feed-forward pair with a 216 fF cap_cmim between its
+sources. Run by hand on the cmp deck with the real latch load and a 7.5 mV/ns ramp, it gave a
+trip-level sigma of 0.84 mV over 20 seeds at typ, gain 610 to 700 and 54 to 66 uA, but a delay
+of 2.8 to 3.6 ns; in the loopcell bench at typ its delay was 2.77 ns and the oscillator ran at
+14.69 MHz, and the range bench at fast_hot gave f(code 0) 19.25% below the typical trim code,
+which misses the locked trim_range_low row (at most -20%). A parameter search of a cascoded
+resistor-loaded first stage followed by the first cut's stages (run by hand, 40 candidates at
+typ) found nothing faster than 2.0 ns below 100 uA.
+
+Fix: not yet. The comparator's delay enters the period four times, so the fixed delay share of
+the period compresses the trim reach: an offset-first comparator must also be as fast as the
+first cut. The first-cut comparator stays in the design, and comparator_delay, comparator_gain,
+cmp_offset and osc_spread stand in signoff/pending.
 
 ## Whole-oscillator transients stopping at fast_hot
 
