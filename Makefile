@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim check requirements test layout layout-png signoff pending clean
+.PHONY: sim check requirements test layout layout-png signoff pending crossings clean
 
 sim:
 	signoff sim signoff/lasrc.toml osc --corner typ
@@ -39,6 +39,13 @@ signoff:
 	  signoff run $$config || exit 1; \
 	  echo "$$config: $$(( $$(date +%s) - start )) s wall time"; \
 	done
+
+# each block's shortest bench at the crossings of the ranges, once, outside CI
+CROSSINGS := ss_cold_low,ff_hot_low,ff_cold_high,ss_bcs,ff_wcs
+crossings:
+	mkdir -p build
+	signoff sim crossings/lasrc.toml loop dac cmp loopcell osc --corner $(CROSSINGS) --samples 0 \
+	  --out build/crossings 2>&1 | tee build/crossings.log
 
 pending:
 	@echo "Open items (signoff/pending):"
