@@ -9,7 +9,7 @@ import pya
 
 gds = globals().get("gds", "build/layout/lasrc_loop.gds")
 png = globals().get("png", "doc/lasrc_loop_layout.png")
-width = int(globals().get("width", "1000"))
+width = int(globals().get("width", "800"))
 colours = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 print(f"reading {gds}")

@@ -5,16 +5,6 @@
 * timing capacitor, bottom plate (MINUS) on B
 XCT A B cap_cmim w=49.5u l=49.5u ; 3.67 pF: 16.0 MHz at 27.5 uA (code 57) with the loop's delays
 
-* estimated parasitics, from the kit's extraction figures
-* Metal5 bottom plate: 7.14 aF/um2 over 2450 um2 and 27.5 aF/um over 198 um of edge
-CPB B VSS 23f ; bottom plate to substrate
-CPA A VSS 10f ; plate wiring, about 100 um of Metal2 at 0.1 fF/um
-CWB B VSS 10f ; plate wiring, about 100 um of Metal2 at 0.1 fF/um
-CWI ICH VSS 30f ; ICH from the DAC, about 100 um
-CWV VHR VSS 25f ; VHR to both comparators, about 150 um
-CW1 IBC1 VSS 10f ; bias line, about 50 um
-CW2 IBC2 VSS 10f ; bias line, about 50 um
-
 * grounding switches
 * Ron*W is 0.70 kOhm*um (typ) to 0.85 (slow_cold) and the off leakage 6.8 nA/um at
 * fast_hot, 0.1 V below gate and bulk: 12 um gives a Ron term of 1.1 to 1.5 % of T
