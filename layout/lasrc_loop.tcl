@@ -130,7 +130,7 @@ proc block_start {name netlist x y tracks} {
 
 # Queue one device of the block's netlist by instance name, with nets d g s
 # and any further generator parameters; the bulk is its row's rail. A device
-# with m copies is queued m times.
+# with m copies is queued m times, or once with {merged 1}.
 proc dev {name d g s {extra {}}} {
     global B SIZE
     set key $B(netlist),$name
@@ -138,6 +138,13 @@ proc dev {name d g s {extra {}}} {
     lassign $SIZE($key) model w l nf m
     set kind [expr {[string match *nmos $model] ? "n" : "p"}]
     set cell $B(name)_$name
+    # all m copies as one device of m times the fingers
+    if {[dict exists $extra merged]} {
+        set w [expr {$w * $m}]
+        set nf [expr {$nf * $m}]
+        set extra [dict remove $extra merged]
+        append cell _m
+    }
     # some of its fingers only, for common-centroid patterns
     if {[dict exists $extra fingers]} {
         set part [dict get $extra fingers]
@@ -485,7 +492,7 @@ set B(xn) [set B(xp) [expr {$up_x + 0.8 * [llength $up_nets] + 0.5}]]
 
 # comparator bias and tail
 dev XMB IB IB VDD
-for {set i 0} {$i < [lindex $SIZE(cmp,XMT) 4]} {incr i} { dev XMT TAIL IB VDD }
+dev XMT TAIL IB VDD {merged 1}
 align
 
 # input pair ABBA in a well of its own at the tail, over its first loads,
@@ -511,7 +518,8 @@ well VDD
 tie p
 
 # second stage
-foreach {name gate drain} {XM5 D1 P1 XM6 D2 P2 XM6 D2 P2 XM5 D1 P1} { dev $name $drain $gate VSS }
+dev XM5 P1 D1 VSS {merged 1}
+dev XM6 P2 D2 VSS {merged 1}
 dev XM7 P1 P1 VDD
 dev XM8 P2 P2 VDD
 dev XM7X P1 P2 VDD
@@ -519,12 +527,14 @@ dev XM8X P2 P1 VDD
 align
 
 # third stage and push-pull output
-foreach {name gate drain} {XM9 P1 E1 XM10 P2 E2 XM10 P2 E2 XM9 P1 E1} { dev $name $drain $gate VDD }
-foreach {name gate drain} {XM11 E1 E1 XM12 E2 E2 XM12 E2 E2 XM11 E1 E1} { dev $name $drain $gate VSS }
+dev XM9 E1 P1 VDD {merged 1}
+dev XM10 E2 P2 VDD {merged 1}
+dev XM11 E1 E1 VSS {merged 1}
+dev XM12 E2 E2 VSS {merged 1}
 dev XM11X E1 E2 VSS
 dev XM12X E2 E1 VSS
 dev XOP OUT P1 VDD
-for {set i 0} {$i < [lindex $SIZE(cmp,XON) 4]} {incr i} { dev XON OUT E2 VSS }
+dev XON OUT E2 VSS {merged 1}
 dev XSN1 OUT ENB VSS
 align
 set side [block_end]
