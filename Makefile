@@ -19,7 +19,8 @@ requirements:
 test: requirements
 	$(PYTHON) -m pytest -q tests
 
-# Magic draws build/layout/lasrc_loop.gds; the rppd bodies then get their EXTBlock
+# Magic draws build/layout/lasrc_loop.gds; the rppd bodies then get their EXTBlock, and LVS
+# gets the loop's schematic without its estimated wire loads
 layout: requirements
 	@mkdir -p build/layout
 	@start=$$(date +%s); \
@@ -28,6 +29,7 @@ layout: requirements
 	  grep -A3 "^Error" build/layout/magic.log; echo "layout: Magic failed, see build/layout/magic.log"; exit 1; \
 	fi; \
 	$(PYTHON) layout/extblock.py build/layout/lasrc_loop.gds || exit 1; \
+	grep -v '^C' spice/lasrc_loop.spice > build/layout/lasrc_loop_lvs.spice || exit 1; \
 	echo "layout: build/layout/lasrc_loop.gds in $$(( $$(date +%s) - start )) s"
 
 layout-png: layout

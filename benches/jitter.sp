@@ -78,7 +78,7 @@ let ich = i(VPD)
 set ich = "$&ich"
 
 * the period the estimate is for, and the loop's timing capacitor (XCT in lasrc_loop.spice)
-let ct = 3.67e-12
+let ct = 3.80e-12
 let period = 62.5e-9
 let cmp_gain = $gain
 let cmp_noise_uv = 1e6 * $vn_cmp / cmp_gain

@@ -1,6 +1,7 @@
 """The kit's latch-up tie distance (LU.b) and wide-line spacing, measured on a drawn GDS"""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -128,12 +129,27 @@ def measure(path, cell=None):
     return top, distance, counts
 
 
-def main(argv):
+def check_netlist(path, cell):
+    """The netlist extracted from the same layout must hold the measured cell, so that the
+    figures belong to the circuit that is simulated."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"no netlist at {path}")
+    names = [line.split()[1].lower() for line in path.read_text().splitlines()
+             if line.lower().startswith(".subckt") and len(line.split()) > 1]
+    if cell.lower() not in names:
+        raise RuleError(f"{path} holds no subcircuit {cell}")
+
+
+def main(argv, environment=os.environ):
     if not 1 <= len(argv) <= 2:
         print("usage: python3 -m lasrc.rules LAYOUT.gds [CELL]", file=sys.stderr)
         return 2
     try:
         top, distance, counts = measure(*argv)
+        if environment.get("SIGNOFF_NETLIST"):
+            check_netlist(environment["SIGNOFF_NETLIST"], top)
+            print(f"{top} is in {environment['SIGNOFF_NETLIST']}")
     except RuleError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -3,7 +3,21 @@
 .subckt lasrc_loop VDD VSS EN ICH VHR IBC1 IBC2 CLK_OUT
 
 * timing capacitor, bottom plate (MINUS) on B
-XCT A B cap_cmim w=49.5u l=49.5u ; 3.67 pF: 16.0 MHz at 27.5 uA (code 57) with the loop's delays
+XCT A B cap_cmim w=50.4u l=50.4u ; 3.80 pF: 16.0 MHz at 27.5 uA (code 57) with the loop's delays
+
+* estimated wire loads, for simulation of this schematic
+* Plate and port totals from the drawn core's extraction (signoff extract, typ); B holds
+* the Metal5 bottom plate, 7.14 aF/um2 over 2450 um2 and 27.5 aF/um over 198 um of edge.
+* The extraction also loads the comparators' and drivers' inner nodes, which these
+* lines do not hold. Every line starting with C is a wire load: `make layout` drops
+* them from the view that LVS compares.
+CPB B VSS 23f ; bottom plate to substrate
+CWB B VSS 25f ; plate wiring
+CPA A VSS 32f ; plate wiring
+CWI ICH VSS 44f ; ICH across the core
+CWV VHR VSS 20f ; VHR to both comparators
+CW1 IBC1 VSS 20f ; bias line
+CW2 IBC2 VSS 20f ; bias line
 
 * grounding switches
 * Ron*W is 0.70 kOhm*um (typ) to 0.85 (slow_cold) and the off leakage 6.8 nA/um at

@@ -62,8 +62,10 @@ XI2 i2 vn VSS VSS sg13_lv_nmos w=4u l=2u m=2
 XM1 xm VBD VDD VDD sg13_lv_pmos w=228u l=4u ng=114
 * same density as the DAC cascodes
 XM1C ym VBDC xm VDD sg13_lv_pmos w=342u l=0.5u ng=38
-* PA replica at 20/27 of the loop's PA width: the cascode drain sits where ICH sits.
-* The master branch has no room for it at slow_cold (VFB + Vsg(PA) > VDD), so it is here.
+* PA replica at 20/27 of the loop's PA width. Its drain is VBD, so it runs in triode and the
+* cascode drain sits near VBD (0.78 V at typ), not at ICH (0.57 V); both the master and the
+* units are cascoded, so the difference moves ICH little. The master branch has no room for
+* it at slow_cold (VFB + Vsg(PA) > VDD).
 XPAR VBD VSS ym VDD sg13_lv_pmos w=6u l=0.13u
 XDMC VBD vncl dm VSS sg13_lv_nmos w=32u l=0.5u ng=8
 XDM dm vnd VSS VSS sg13_lv_nmos w=16u l=16u ng=2

@@ -128,11 +128,21 @@ def test_n_plus_without_any_tie_fails(tmp_path):
 
 def test_command_prints_both_figures(tmp_path, capsys):
     path = write(tmp_path, nplus(0) + tie(19) + wide_pair("Metal2", 0.5, 0.23, 2.0))
-    assert rules.main([str(path)]) == 0
+    assert rules.main([str(path)], environment={}) == 0
     out = capsys.readouterr().out
     assert "lu_b_max_um = 19.0" in out
     assert "wide_space_violations = 1" in out
 
 
 def test_command_fails_on_a_missing_layout(tmp_path):
-    assert rules.main([str(tmp_path / "none.gds")]) != 0
+    assert rules.main([str(tmp_path / "none.gds")], environment={}) != 0
+
+
+def test_command_checks_the_extracted_netlist(tmp_path):
+    path = write(tmp_path, nplus(0) + tie(19) + metal("Metal1", 0, 0, 1, 1))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt TOP a b\nX1 a b c d sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    assert rules.main([str(path)], environment={"SIGNOFF_NETLIST": str(netlist)}) == 0
+    netlist.write_text(".subckt other a b\n.ends\n")
+    assert rules.main([str(path)], environment={"SIGNOFF_NETLIST": str(netlist)}) != 0
+    assert rules.main([str(path)], environment={"SIGNOFF_NETLIST": str(tmp_path / "none")}) != 0
