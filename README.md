@@ -30,15 +30,27 @@ EN ----------------------------------------------------------> [lasrc_loop: CT, 
 | lasrc_cmp | spice/lasrc_cmp.spice | PMOS-input comparator with push-pull output |
 | lasrc_latch | spice/lasrc_latch.spice | NAND SR latch, start-up hold, switch drivers, output buffer |
 
+lasrc_loop, with its two comparators and the latch, is drawn by one Magic Tcl script,
+layout/lasrc_loop.tcl, from the kit's device generators (`make layout` writes
+build/layout/lasrc_loop.gds). The script places and wires every device by hand and reads the
+device sizes and CT's side from the three netlists. CT is one cap_cmim with its bottom plate on B,
+the switches sit beside the plates with plate wires of equal length, and each comparator's input
+pair and first loads are drawn ABBA with dummies. The drawn core is 145.9 um by 100.9 um
+(14,717 um2, from signoff's LVS of the drawn core).
+
+![The drawn timing loop](doc/lasrc_loop_layout.png)
+
+The picture is made by `make layout-png` (layout/lasrc_loop_png.py).
+
 ## Design values
 
 | quantity | value | set by |
 |---|---|---|
 | VREF, Iref | 0.40 V, 20 uA | bench reference through 1 kOhm, R1 + R2 = 20 kOhm of rppd |
 | VHR | 0.100 V | R2 = 5 kOhm, one of four equal rppd segments |
-| CT | 3.67 pF, one cap_cmim 49.5 um square | centres the typical corner at the typical trim code |
-| DAC unit | W 2 um, L 10 um, about 114 nA | one instance a unit; Iref / 175 |
-| ICH | (180 + code) units; 27.5 uA at code 57 (loopcell bench, typ, CI run) | base of 180 units and bits of 1 to 64 |
+| CT | 3.80 pF, one cap_cmim 50.4 um square | centres the typical corner at the typical trim code on the schematic, with the plate loads of the drawn core |
+| DAC unit | W 4 um, L 12 um, about 114 nA | one instance a unit; unit sigma(I)/I 0.64% over 20 seeds |
+| ICH | (180 + code) units; 27.5 uA at code 57 (ICH/Iref 1.376 at typ, dac bench) | base of 180 units (W2/L4 fingers) and bits of 1 to 64; the DAC master has its own NMOS reference of W8/L16 |
 | NA, NB | W 12 um, L 0.13 um | Ron term at most 2% of T, off leakage at most 0.5% of ICH |
 | PA, PB | W 8 um, L 0.13 um, bulk at VDD | common-gate steering, modest Vsg for the DAC's headroom |
 | comparators | PMOS pair, 40 uA tail from 10 uA of IBC | gain at least 400 |
@@ -115,10 +127,11 @@ run it:
 
 ```
 make sim      # the whole oscillator at the typical corner, printing its figures
-make check    # the measurement tests, then signoff run on every configuration in signoff/
+make check    # the tests, the drawn core, then signoff run on every configuration in signoff/
 ```
 
-`make check` installs the Python packages of requirements.txt (pytest), runs the tests and then
+`make check` installs the Python packages of requirements.txt (pytest and klayout), runs the
+tests, draws the timing loop (`make layout`, which needs Magic and KLayout) and then runs
 `signoff run` on each configuration, printing the wall time of each and then the open items of
 `signoff/pending`. CI runs `.ci/run`, which installs any missing system tools first and then calls
 `make check`. A whole run took about 14 minutes on 8 cores in the CI run.
@@ -126,8 +139,12 @@ make check    # the measurement tests, then signoff run on every configuration i
 ## Sign-off
 
 `signoff` judges every row of the specification at the typical, slow_cold and fast_hot corners,
-with a 20-seed mismatch run on the DAC rows. Its configuration is `signoff/lasrc.toml`, which
-includes the locked limits `signoff/lasrc.limits.toml`. The last line of a run is its verdict, and
+with 20-seed mismatch runs on the DAC, comparator and oscillator rows. Its configuration is
+`signoff/lasrc.toml`, which includes the locked limits `signoff/lasrc.limits.toml` and still
+simulates the timing loop's schematic with its estimated wire loads. The drawn timing loop has a
+configuration of its own, `signoff/lasrc_loop.toml` (kind analog): DRC, LVS, its extracted
+netlist in the core bench (Ron term at every corner), the project's own rule bench, and the
+planted layout fault, a cut plate wire that LVS must catch. The last line of a run is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the
 pending list `signoff/pending`, each row with its reason. While the rows for the model, the trim
 logic, its flow and the drawn core are open, no release can be cut.
@@ -137,6 +154,13 @@ To run one bench at one corner while you work:
 ```
 signoff sim signoff/lasrc.toml osc --corner typ
 ```
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings of the ranges (slow and
+cold at low supply, fast and hot at low supply, fast and cold at high supply, and slow and fast
+transistors against fast and slow passives) from crossings/lasrc.toml, outside CI. The figures of
+the recorded run, failures too, are in doc/crossings.md.
 
 ## Production trim (not built yet)
 
@@ -166,6 +190,9 @@ slow oscillator.
 | loop | deck, benches/loop.sp | phase margin of the op-amp and V-to-I loop, and a step response |
 | loopcell | deck, benches/loopcell.sp | leakage, Ron term, injection and delays of the timing loop |
 | jitter | deck, benches/jitter.sp | period jitter, an estimate from .noise |
+| cmp | deck, benches/cmp.sp | one comparator on a slow ramp and the 7.5 mV/ns plate ramp, loaded as SETB is: trip level (its 20-seed sigma is the offset), gain, delay, current |
+| core | deck, benches/core.sp (signoff/lasrc_loop.toml) | the drawn timing loop alone, extracted, with kit-mirror bias: Ron term |
+| rules | command, python3 -m lasrc.rules (signoff/lasrc_loop.toml) | on the drawn GDS, the largest distance from an N+ area outside a well to a substrate tie (the kit's LU.b, at most 20 um) and the spacing faults beside wide lines on Metal1 to Metal5 and TopMetal2 |
 
 Every whole-oscillator run starts from an operating point with the latch in a defined state,
 except the start-up run, which starts from rest with EN rising at 100 ns; none lasts more than

@@ -115,21 +115,28 @@ typ), which with two comparators spreads the untrimmed frequency by 6.6 to 8.4%.
 Cause: a small input pair (W3/L0.13) and small first loads set the offset; four gain stages,
 each costing 0.15 to 0.4 ns at this current, set the delay.
 
-Second attempt, an offset-first redesign (not taken): an input pair of three W16/L0.5 fingers a
-side with PMOS cascodes and rppd loads, a second resistor-loaded stage, a third with
-cross-coupled NMOS loads, and a slope feed-forward pair with a 216 fF cap_cmim between its
-sources. Run by hand on the cmp deck with the real latch load and a 7.5 mV/ns ramp, it gave a
-trip-level sigma of 0.84 mV over 20 seeds at typ, gain 610 to 700 and 54 to 66 uA, but a delay
-of 2.8 to 3.6 ns; in the loopcell bench at typ its delay was 2.77 ns and the oscillator ran at
-14.69 MHz, and the range bench at fast_hot gave f(code 0) 19.25% below the typical trim code,
-which misses the locked trim_range_low row (at most -20%). A parameter search of a cascoded
+Second attempt, an offset-first redesign (not taken): an input pair of three W16/L0.5 ng=4
+instances a side, bulk at VDD, with PMOS cascodes (gate at VSS) into rppd loads of 29 kOhm; a
+slope feed-forward pair with separate 2.5 uA tails and a 216 fF cap_cmim between its sources,
+which injects the plate's slope into the cascode sources; a second PMOS stage into rppd loads; a
+third into NMOS diodes cross-coupled at 2/3; and the first cut's symmetric push-pull output.
+On the cmp deck with the real latch load and a 7.5 mV/ns ramp (`signoff sim signoff/lasrc.toml
+cmp`, run by hand on that design) it gave a trip-level sigma of 1.26 mV over 20 seeds at typ,
+gain 839 to 920, 50 to 61 uA, a trip level moving 0.10 mV and a delay moving 34 ps at most over
+1.08 to 1.32 V, but a delay of 2.86 ns at typ, 2.60 at slow_cold and 3.34 at fast_hot. In the whole
+oscillator (osc bench, typ) it ran at 14.39 MHz, spread 1.55% over 20 seeds, and the range bench
+at fast_hot gave f(code 0) 19.25% below the typical trim code, which misses the locked
+trim_range_low row (at most -20%). Without the feed-forward its delay was 4.2 ns; a larger
+feed-forward cap brought it to 1.0 to 1.3 ns but gave the delay 0.5 to 0.7 ns of drift over -40
+to 85 C. The first stage's nodes (10 to 25 fF, 5 to 10 uA a side) cost 0.4 to 0.7 ns each. A parameter search of a cascoded
 resistor-loaded first stage followed by the first cut's stages (run by hand, 40 candidates at
 typ) found nothing faster than 2.0 ns below 100 uA.
 
 Fix: not yet. The comparator's delay enters the period four times, so the fixed delay share of
-the period compresses the trim reach: an offset-first comparator must also be as fast as the
-first cut. The first-cut comparator stays in the design, and comparator_delay, comparator_gain,
-cmp_offset and osc_spread stand in signoff/pending.
+the period compresses the trim reach: an offset-first comparator must also be at least as fast
+as the first cut, and its inner nodes must carry the drawn core's wiring (see "Drawn core slower
+than its schematic"). The first-cut comparator stays in the design, and comparator_delay,
+comparator_gain, cmp_offset and osc_spread stand in signoff/pending.
 
 ## Whole-oscillator transients stopping at fast_hot
 
@@ -171,3 +178,57 @@ set up, sent the first operating point down a path that failed at slow_cold only
 
 Fix: the options were taken out, and the deck now takes the loop's CT (3.67 pF; it still held the
 earlier 4.0 pF); the CI run then gave 57 ps at typ, 50 ps at slow_cold and 65 ps at fast_hot.
+
+## Supply sensitivity, third attempt (open)
+
+What failed: with the comparator and drivers unchanged, the supply bench at slow_cold still gave
+-0.757% at 1.08 V and +0.517% at 1.32 V against +-0.75% (`signoff sim signoff/lasrc.toml supply
+--corner slow_cold`, run by hand after the bias chain was rebuilt; trimmed code 100).
+
+Cause: before the rebuild, ICH(57) moved 0.54% over 1.08 to 1.32 V at typ because the DAC master's
+NMOS sink let its drain move 11 mV as VBD followed VDD (DC runs of the bias chain by hand). The
+rebuilt DAC reference (a W8/L16 pair, cascoded like its sink) holds ICH within 0.16% over the
+supply at slow_cold (loopcell bench), which took the supply row from -0.82% to -0.757%. What is
+left is the driver delay, which falls from 0.81 to 0.52 ns, and the comparator delay, which falls
+by 92 ps, over 1.08 to 1.32 V at slow_cold; the Ron term moves the other way (1.40 to 0.98% of T).
+
+Fix: not yet. The third attempt is recorded here; the row stands in signoff/pending with its best
+figure. A faster, flatter switch driver or the drivers' own rail remain.
+
+## Drawn core slower than its schematic (open)
+
+What failed: with the drawn core's extraction in place of the schematic, the oscillator ran at
+14.80 MHz at the typical trim code against 16.54 MHz on the schematic, the comparator delay in the
+loop rose from 1.39 to 2.89 ns and the driver delay from 0.51 to 0.88 ns (loopcell and osc benches
+at typ on a scratch copy with the layout key set). The range bench at fast_hot on the extraction
+gave -20.10% against the locked -20%, before any re-centring; re-centred, the fixed delays would
+take it past the limit.
+
+Cause: wire capacitance on the first-cut comparator's inner nodes, 6 to 10 fF each against a few
+fF of device capacitance, and about 39 fF on each of SETB and RSTB. Removing the wire capacitance
+of all comparator nodes from the extraction (core bench) raised the frequency from 15.54 to
+16.84 MHz.
+
+Fix so far: the rows of the drawing share x positions, devices stand against the routing channel,
+the switch nets leave through Metal5, and the later comparator stages are drawn as multi-finger
+devices, which took the core bench from 14.1 to 15.5 MHz. The schematic keeps its wire loads,
+now the extracted totals of the plates and ports (A 32 fF, B 48 fF), and CT was re-centred on
+them to 50.4 um (15.96 MHz at typ on the schematic). The extraction does not yet replace the
+schematic in signoff/lasrc.toml; the comparator and drivers must first get faster.
+
+## Bias chain and DAC rebuild
+
+What failed, one after another while the chain was rebuilt for matching (hand runs of the dac,
+dac_unit, loop and osc benches):
+- A V-to-I master of W32/L4 took the loop's phase margin to 34 degrees at fast_hot; at W/L 2 it
+  left saturation at slow_cold. W12/L4 (W/L 3, strong inversion) gives 64 to 76 degrees.
+- An uncascoded NMOS reference facing the cascoded sink set ICH 3% low at slow_cold (Vds 0.3 V
+  against 0.51 V): the reference is now cascoded like its sink.
+- The start-up boost never fired from rest, because the boost timer's capacitor started near 0 V
+  and "delayed EN" was already high: the capacitor is now held at VDD while EN is low.
+- A boost diode at the master's exact density landed VBD 10 mV high at slow_cold (ICH -25% at the
+  release of the hold), from the Vgs offset between L2 and L4 fingers: 380 fingers split the error
+  to -2.3% (slow_cold) and +1.4% (typ), within 1% by about 720 ns.
+- Steering switches dropped 13 to 37 mV and the unit and cascode margins were unequal: the switches
+  were widened to 0.5 um a unit and the cascode bias rebalanced for equal margins at slow_cold.
+
