@@ -3,18 +3,20 @@ Design review
 
 The plan of lasrc was reviewed before any circuit was drawn, by reading and hand calculation
 against the specification and the locked limits. Each row below is a failing case that the review
-showed, the fix taken into the plan, and the test or run that shows it closed. Where the state of
-that test is kept is the project's review table (docs/review.md).
+showed, the fix taken into the plan, the test or run that shows it closed, and its state. The states
+name the signoff run of 2026-12-24 (`signoff run signoff/lasrc.toml` on 8 cores). R12 to R17
+come from the second review, held after the first circuit landed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 40 8 30 16
+   :widths: 5 30 7 24 14 20
 
    * - Id
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - State
    * - R1
      - At fast_hot the released plate sits 0.15 V below the off grounding NMOS's gate and bulk, so
        its subthreshold leakage reaches 1 to 5% of ICH, which no model term holds.
@@ -22,11 +24,13 @@ that test is kept is the project's review table (docs/review.md).
      - VHR lowered to 0.10 V; NA/NB width from the product of Ron share and leakage share; leakage
        at most 0.5% of ICH and the Ron term at most 2% of T.
      - loopcell bench (leak_pct, ron_term_pct); drift row at fast_hot
+     - Closed on the schematic: leakage at most 0.43% of ICH and Ron term at most 1.45% of T (fast_hot); 0.506% at the ff/wcs crossing is listed open.
    * - R2
      - Units matched to 1.5% fail the 20-seed step row at the carries 7-8, 15-16 and 31-32.
      - High
      - Unit sigma(I)/I at most 0.75%, unit width at least 1 um, every unit its own instance.
      - dac_unit bench over 20 seeds; dac_*_mc rows
+     - Closed on the schematic: unit sigma/mean 0.64% over 20 seeds; 20-seed DAC rows met (step 0.548%, DNL 0.12 LSB).
    * - R3
      - The DAC output sits at the Vsg of the common-gate steering switch (0.75 V at slow_cold),
        not at the plate, so a bench holding it at VHR shows headroom the DAC never has.
@@ -34,23 +38,27 @@ that test is kept is the project's review table (docs/review.md).
      - DAC bench drives its output through a replica of PA into 0 V; DAC stack saturated with
        0.1 V to spare at slow_cold.
      - dac bench at slow_cold (margin_mv)
+     - Closed on the schematic: least margin 112 mV at slow_cold; 80 mV at the ss/bcs crossing is listed open.
    * - R4
      - With code 64 as the typical point, the slow corner needs code 118 or more and cannot reach
        16 MHz if the typical point sits 3% low.
      - High
      - Typical trim code 57; the osc_typ row holds the typical corner within 2% at that code.
      - trim bench (code at each corner); osc_typ
+     - Closed on the schematic: trimmed errors within 0.18% at every corner; 15.97 MHz at code 57.
    * - R5
      - The NAND latch's outputs overlap by 30 to 40 ps, so both grounding switches short CT and
        lose about 16% of VHR at each flip.
      - Medium
      - NA/NB drivers break-before-make, PA/PB drivers make-before-break.
      - osc bench (gap_ps) at every corner; supply row
+     - Closed on the schematic: gap at least 102 ps (fast_hot).
    * - R6
      - Switch charge and Ron move with supply by about 0.4% of T, against an unsigned budget of 1%.
      - Medium
      - Supply budget written with signs; a separate rail for the switch drivers as fallback.
      - supply row; loopcell bench (inj_mv)
+     - Closed on the schematic: -0.750% to +0.512% (slow_cold), third attempt; no margin left.
    * - R7
      - The model's equation had no injection, leakage, measured Ron or driver delay, which are
        several percent of T at fast_hot.
@@ -58,6 +66,7 @@ that test is kept is the project's review table (docs/review.md).
      - Each half period is CT_eff(Vtrip - Vstart)/(ICH + Ileak) + td_cmp + td_drv, with start
        level, leakage and driver delay from the loopcell bench.
      - model_agreement row at every corner
+     - Open: the model is not built yet.
    * - R8
      - A full search repeated in trim, drift and supply costs about 54 whole-circuit transients a
        corner, far beyond the CI time.
@@ -65,24 +74,28 @@ that test is kept is the project's review table (docs/review.md).
      - Full search in the trim bench only; drift and supply predict the code from two periods and
        the DC DAC table and try one neighbour; transients start from an operating point.
      - wall time of each configuration, printed by CI
+     - Open: signoff run of lasrc.toml took 28 minutes of wall time on 8 cores, so the whole CI run exceeds its 30-minute aim.
    * - R9
      - The trim logic hangs without an oscillator, and a 16-bit count wraps on a long window.
      - High
      - Watchdog ending a measurement with count 0, done and error; saturating counter; WINDOW a
        parameter; the expected-count procedure refuses targets outside 1,500 to 40,000.
      - cocotb cases for a dead oscillator, a wrapping count and a wrong tester clock
+     - Open: the trim logic is not built yet.
    * - R10
      - A loop break at VG leaves the op-amp output unloaded, so the phase margin reads high.
      - Medium
      - DAC biased from its own master, off VG; loop gain by Tian's double injection at VG, checked
        by a step.
      - loop bench (pm_deg, overshoot_pct)
+     - Closed on the schematic: 64 to 76 degrees.
    * - R11
      - A latch planted without its enable still starts within 1 us, so the start-up row would not
        catch it.
      - Low
      - The second circuit fault swaps R1 and R2 instead, caught by osc_typ.
      - faults check of signoff
+     - Closed: the faults check catches it.
    * - S1
      - With a 100 MHz tester clock and WINDOW 12,800 (target 2,048), the watchdog allows 160 ns
        after the window closes, while the closing edge needs 125 to 188 ns through the oscillator
@@ -92,10 +105,48 @@ that test is kept is the project's review table (docs/review.md).
        derived from the tester clock; the logic bench runs at the fastest tester clock with a
        slow oscillator.
      - logic bench (not built yet; listed as open)
+     - Open: the trim logic is not built yet.
    * - D1
      - A replica of PA in the master branch (VG) cannot fit at slow_cold: VFB 0.40 V plus Vsg(PA)
        of about 0.75 V is 1.15 V, above the 1.08 V supply, with the master and cascode still to fit.
      - High
      - The PA replica sits in the DAC master's branch instead, so the DAC master's cascode drain
-       sits where ICH sits; the master branch of the V-to-I loop keeps master and cascode only.
+       sits beside it; the master branch of the V-to-I loop keeps master and cascode only.
      - dac bench at slow_cold (margin_mv); osc_corners
+     - Closed with R3. The replica runs in triode, so the master cascode drain sits near VBD (0.78 V at typ), not at ICH (0.57 V); both sides are cascoded.
+   * - R12
+     - The comparator offset (12.7 mV sigma) spreads the untrimmed frequency 6.6 to 8.4%, beyond the trim reach.
+     - High
+     - Offset sigma at most 1.4 mV; untrimmed sigma/mean at most 1.5%.
+     - cmp_offset and osc_spread rows (20 seeds at typ)
+     - Open: 6.9% with the first-cut comparator; an offset-first redesign reached 1.26 mV and 1.55% but 2.9 ns of delay, which breaks the trim range (doc/failures.md).
+   * - R13
+     - The bias chain that copies Iref into ICH adds about 1.7% of ICH sigma.
+     - High
+     - Larger NMOS mirror devices at longer L; master and base as wide-fingered devices.
+     - bias_chain_sigma row (dac bench, 20 seeds, DC)
+     - Closed on the schematic: 0.71% of ICH.
+   * - R14
+     - The reach spare was taken from unit ratios, while the fixed delays compress the reach.
+     - High
+     - Spares from measured periods at codes 0 and 127 at the trim point, at least 5% each side.
+     - trim_spare_low and trim_spare_high rows (trim bench)
+     - Open: 4.25% below at fast_hot, 4.95% above at slow_cold.
+   * - R15
+     - The bottom-plate estimate (440 fF) is ten times the kit's figure.
+     - High
+     - Plate loads from the kit's figures, then from the drawn core's extraction; CT re-centred.
+     - osc_typ and duty on the extracted netlist
+     - Open: the schematic carries the extracted plate loads and sits at 15.97 MHz, but the extracted core runs at 14.80 MHz, since wiring doubles the comparator delay; it does not yet replace the schematic.
+   * - R16
+     - The model's equation counts the comparator delay twice and Ron once.
+     - High
+     - Corrected start and trip levels in the period equation.
+     - model_agreement row
+     - Open: the model is not built yet.
+   * - R17
+     - The model's comparator delay came from a fixed ramp and bias.
+     - Medium
+     - Delays, start levels, Ron and leakage from the loop cell run at the same corner.
+     - model_agreement row at fast_hot
+     - Open: the model is not built yet.

@@ -72,32 +72,34 @@ simulation includes and lasrc/__init__.py reads): the typical corner sits near
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/lasrc.toml` in the CI run (`bash .ci/run`
-on a clean clone, 8 cores, 2026-12-24). Every figure comes from the schematic netlists with
-estimated wire loads; nothing is drawn yet. Rows marked missed or not measured stand in
-`signoff/pending` with their reasons, so the run ends SIGNOFF OPEN, not SIGNOFF PASS.
+The table is `spec/table.md` of `signoff run signoff/lasrc.toml` on 8 cores on 2026-12-24, run
+from the project's tree at the commit that recorded it. Every figure comes from the schematic
+netlists, the timing loop with its estimated wire loads (the plate and port totals of its drawn
+core's extraction); no figure here comes from the extracted loop or from the model. Rows marked
+missed or not measured stand in `signoff/pending` with their reasons, so the run ends SIGNOFF
+OPEN, not SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Frequency at the typical trim code, typical corner | at least 15.68, at most 16.32 | 16.028 | MHz | typ | met on the schematic |
-| Frequency at the typical trim code at every corner, within the trim's reach of 16 MHz | at least 12, at most 21 | 13.387 | MHz | slow_cold | met on the schematic |
-| Trimmed frequency error at 27 C and 1.2 V, each process corner | at least -0.4, at most 0.4 | 0.17526 | % | typ temp=27 vdd=1.2 | met on the schematic |
-| Drift from the 27 C trim over -40 to 85 C at 1.2 V | at least -3, at most 3 | -1.3852 | % | slow_cold temp=85 vdd=1.2 | met on the schematic |
-| Drift from the 27 C trim over -40 to 85 C at 1.2 V (stretch) | at least -1.5, at most 1.5 | -1.3852 | % | slow_cold temp=85 vdd=1.2 | met on the schematic (stretch) |
-| Frequency change over 1.08 to 1.32 V at 27 C, at the trimmed code | at least -0.75, at most 0.75 | -0.81877 | % | slow_cold temp=27 vdd=1.08 | missed on the schematic |
-| Trim DAC before trim: smallest step, every corner | at least 0 | 0.99405 | LSB | fast_hot | met on the schematic |
-| Trim DAC before trim: largest \|DNL\|, every corner | at most 0.5 | 0.030807 | LSB | fast_hot | met on the schematic |
-| Trim DAC before trim: largest step as a share of frequency, every corner | at most 0.6 | 0.5678 | % | slow_cold | met on the schematic |
-| Trim DAC, 20-seed mismatch: smallest step | at least 0 | 0.85557 | LSB | typ sample 19 | met on the schematic |
-| Trim DAC, 20-seed mismatch: largest \|DNL\| | at most 0.5 | 0.14443 | LSB | typ sample 19 | met on the schematic |
-| Trim DAC, 20-seed mismatch: largest step as a share of frequency | at most 0.6 | 0.56713 | % | typ sample 5 | met on the schematic |
-| Trim reach below nominal: f(code 0) / f(typical trim code) - 1 | at most -20 | -21.83 | % | fast_hot | met on the schematic |
-| Trim reach above nominal: f(code 127) / f(typical trim code) - 1 | at least 20 | 25.984 | % | fast_hot | met on the schematic |
-| Output duty cycle, every corner | at least 47, at most 53 | 51.851 | % | slow_cold | met on the schematic |
-| First full-swing output edge after enable, every corner | at most 1000 | 531.97 | ns | fast_hot | met on the schematic |
-| Supply current at the typical corner, trimmed to 16 MHz | at most 400 | 343.77 | uA | typ temp=27 vdd=1.2 | met on the schematic |
-| Period jitter, rms (estimate from .noise) | at most 30 | 65.002 | ps | fast_hot | missed on the schematic (stretch) |
-| Phase margin of the op-amp and V-to-I loop | at least 45 | 70.044 | deg | fast_hot | met on the schematic |
+| Frequency at the typical trim code, typical corner | at least 15.68, at most 16.32 | 15.965 | MHz | typ | met on the schematic |
+| Frequency at the typical trim code at every corner, within the trim's reach of 16 MHz | at least 12, at most 21 | 13.316 | MHz | slow_cold | met on the schematic |
+| Trimmed frequency error at 27 C and 1.2 V, each process corner | at least -0.4, at most 0.4 | -0.1796 | % | fast_hot temp=27 vdd=1.2 | met on the schematic |
+| Drift from the 27 C trim over -40 to 85 C at 1.2 V | at least -3, at most 3 | -1.3489 | % | typ temp=85 vdd=1.2 | met on the schematic |
+| Drift from the 27 C trim over -40 to 85 C at 1.2 V (stretch) | at least -1.5, at most 1.5 | -1.3489 | % | typ temp=85 vdd=1.2 | met on the schematic (stretch) |
+| Frequency change over 1.08 to 1.32 V at 27 C, at the trimmed code | at least -0.75, at most 0.75 | -0.7498 | % | slow_cold temp=27 vdd=1.08 | met on the schematic |
+| Trim DAC before trim: smallest step, every corner | at least 0 | 0.99365 | LSB | fast_hot | met on the schematic |
+| Trim DAC before trim: largest \ | DNL\ | , every corner | at most 0.5 | 0.030509 | 0.00066723 |
+| Trim DAC before trim: largest step as a share of frequency, every corner | at most 0.6 | 0.54336 | % | slow_cold | met on the schematic |
+| Trim DAC, 20-seed mismatch: smallest step | at least 0 | 0.91287 | LSB | typ sample 19 | met on the schematic |
+| Trim DAC, 20-seed mismatch: largest \ | DNL\ |  | at most 0.5 | 0.11821 | 0.011846 |
+| Trim DAC, 20-seed mismatch: largest step as a share of frequency | at most 0.6 | 0.54838 | % | typ sample 18 | met on the schematic |
+| Trim reach below nominal: f(code 0) / f(typical trim code) - 1 | at most -20 | -21.692 | % | fast_hot | met on the schematic |
+| Trim reach above nominal: f(code 127) / f(typical trim code) - 1 | at least 20 | 25.828 | % | fast_hot | met on the schematic |
+| Output duty cycle, every corner | at least 47, at most 53 | 50.584 | % | slow_cold | met on the schematic |
+| First full-swing output edge after enable, every corner | at most 1000 | 532.24 | ns | fast_hot | met on the schematic |
+| Supply current at the typical corner, trimmed to 16 MHz | at most 400 | 348.85 | uA | typ temp=27 vdd=1.2 | met on the schematic |
+| Period jitter, rms (estimate from .noise) | at most 30 | 67.771 | ps | fast_hot | missed on the schematic (stretch) |
+| Phase margin of the op-amp and V-to-I loop | at least 45 | 64.145 | deg | fast_hot | met on the schematic |
 | Model frequency against the transistors at the typical trim code | at least -0.5, at most 0.5 |  | % |  | not measured |
 | Self-checking trim-search bench around the model: failed checks | at most 0 |  |  |  | not measured |
 | Reset test in Icarus: output bits unknown after reset | at most 0 |  |  |  | not measured |
@@ -106,18 +108,30 @@ estimated wire loads; nothing is drawn yet. Rows marked missed or not measured s
 | Worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  | not measured |
 | Worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  | not measured |
 | Worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  | not measured |
-| One DAC unit's current over 20 mismatch seeds: sigma over mean | at most 0.0075 | 0.0075095 |  | typ, sigma/mean of 20 samples | missed on the schematic |
-| Saturation margin of the DAC's most loaded stack, output through a PA replica | at least 100 | 75.313 | mV | slow_cold | missed on the schematic |
-| Non-overlap of the grounding switches NA and NB | at least 0 | 101.9 | ps | fast_hot | met on the schematic |
-| Off-switch leakage into the released plate, share of ICH | at most 0.5 | 0.4273 | % | fast_hot | met on the schematic |
-| Ron term of the grounding switches, share of the period | at most 2 | 1.3953 | % | fast_hot | met on the schematic |
+| One DAC unit's current over 20 mismatch seeds: sigma over mean | at most 0.0075 | 0.0063875 |  | typ, sigma/mean of 20 samples | met on the schematic |
+| Saturation margin of the DAC's most loaded stack, output through a PA replica | at least 100 | 112.14 | mV | slow_cold | met on the schematic |
+| Non-overlap of the grounding switches NA and NB | at least 0 | 101.8 | ps | fast_hot | met on the schematic |
+| Off-switch leakage into the released plate, share of ICH | at most 0.5 | 0.42968 | % | fast_hot | met on the schematic |
+| Ron term of the grounding switches, share of the period | at most 2 | 1.4476 | % | fast_hot | met on the schematic |
 | Comparator gain, output from 0.6 to 0.4 VDD on a slow ramp | at least 400 | 388.25 |  | fast_hot | missed on the schematic |
-| Comparator delay on a 6.7 mV/ns ramp through VHR | at most 0.8 | 1.326 | ns | slow_cold | missed on the schematic |
+| Comparator delay on a 7.5 mV/ns ramp through VHR | at most 0.8 | 1.326 | ns | slow_cold | missed on the schematic |
+| Comparator trip level over 20 mismatch seeds: sigma | at most 1.4 |  | mV |  | not measured |
+| Frequency at the typical trim code over 20 mismatch seeds: sigma over mean | at most 0.015 | 0.068955 |  | typ, sigma/mean of 20 samples | missed on the schematic |
+| ICH at the typical trim code over 20 mismatch seeds, DC: sigma over mean | at most 0.01 | 0.0070872 |  | typ, sigma/mean of 20 samples | met on the schematic |
+| Reach below the trimmed code: 1 - f(code 0) / f(trimmed code) | at least 5 | 4.2531 | % | fast_hot temp=27 vdd=1.2 | missed on the schematic |
+| Reach above the trimmed code: f(code 127) / f(trimmed code) - 1 | at least 5 | 4.9525 | % | slow_cold temp=27 vdd=1.2 | missed on the schematic |
 
-The trim bench found code 57 at typ, 108 at slow_cold and 10 at fast_hot, so both extreme corners
-keep at least 10 codes in hand. The jitter estimate gave 57 ps at typ, 50 ps at slow_cold and 65 ps at
-fast_hot, against the 30 ps of the stretch row. The last six rows are the project's own, taken from the design
+The supply row is met with no margin (-0.7498% at 1.08 V at slow_cold, after three recorded
+attempts in doc/failures.md). The last twelve rows are the project's own, taken from the design
 budgets of the plan.
+
+The drawn timing loop, `signoff run signoff/lasrc_loop.toml` on the same day: DRC 0 errors in the
+kit's deck, LVS matched, 14,717 um2, the Ron term of the extracted core alone (core bench) 1.08 to
+1.54% of the period against at most 2%, the largest distance from N+ to a substrate tie 3.7 um
+against 20 um and no wide-line spacing fault (rules bench), and the cut plate wire caught by LVS.
+With the extracted loop in the whole oscillator (a scratch run with its layout key set), the
+comparator delay doubles and the oscillator runs at 14.80 MHz at the typical trim code, so the
+extraction does not replace the schematic yet; doc/failures.md has the figures.
 
 ## Getting started
 
@@ -134,7 +148,8 @@ make check    # the tests, the drawn core, then signoff run on every configurati
 tests, draws the timing loop (`make layout`, which needs Magic and KLayout) and then runs
 `signoff run` on each configuration, printing the wall time of each and then the open items of
 `signoff/pending`. CI runs `.ci/run`, which installs any missing system tools first and then calls
-`make check`. A whole run took about 14 minutes on 8 cores in the CI run.
+`make check`. The sign-off of signoff/lasrc.toml took 28 minutes of wall time on 8 cores, and that of
+signoff/lasrc_loop.toml under a minute.
 
 ## Sign-off
 
