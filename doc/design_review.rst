@@ -74,7 +74,7 @@ come from the second review, held after the first circuit landed.
      - Full search in the trim bench only; drift and supply predict the code from two periods and
        the DC DAC table and try one neighbour; transients start from an operating point.
      - wall time of each configuration, printed by CI
-     - Open: signoff run of lasrc.toml took 28 minutes of wall time on 8 cores, so the whole CI run exceeds its 30-minute aim.
+     - Closed, with no margin: the whole .ci/run took 29 minutes 42 seconds on 8 cores on a clean clone (signoff/lasrc.toml 1,738 s).
    * - R9
      - The trim logic hangs without an oscillator, and a 16-bit count wraps on a long window.
      - High

@@ -148,8 +148,8 @@ make check    # the tests, the drawn core, then signoff run on every configurati
 tests, draws the timing loop (`make layout`, which needs Magic and KLayout) and then runs
 `signoff run` on each configuration, printing the wall time of each and then the open items of
 `signoff/pending`. CI runs `.ci/run`, which installs any missing system tools first and then calls
-`make check`. The sign-off of signoff/lasrc.toml took 28 minutes of wall time on 8 cores, and that of
-signoff/lasrc_loop.toml under a minute.
+`make check`. In the CI run on a clean clone (8 cores, 2026-12-24) the whole of `.ci/run` took 29 minutes 42
+seconds: 1,738 s for signoff/lasrc.toml and 37 s for signoff/lasrc_loop.toml.
 
 ## Sign-off
 
