@@ -114,7 +114,7 @@ OPEN, not SIGNOFF PASS.
 | Off-switch leakage into the released plate, share of ICH | at most 0.5 | 0.42968 | % | fast_hot | met on the schematic |
 | Ron term of the grounding switches, share of the period | at most 2 | 1.4476 | % | fast_hot | met on the schematic |
 | Comparator gain, output from 0.6 to 0.4 VDD on a slow ramp | at least 400 | 388.25 |  | fast_hot | missed on the schematic |
-| Comparator delay on a 7.5 mV/ns ramp through VHR | at most 0.8 | 1.326 | ns | slow_cold | missed on the schematic |
+| Comparator delay on a 6.7 mV/ns ramp through VHR | at most 0.8 | 1.326 | ns | slow_cold | missed on the schematic |
 | Comparator trip level over 20 mismatch seeds: sigma | at most 1.4 |  | mV |  | not measured |
 | Frequency at the typical trim code over 20 mismatch seeds: sigma over mean | at most 0.015 | 0.068955 |  | typ, sigma/mean of 20 samples | missed on the schematic |
 | ICH at the typical trim code over 20 mismatch seeds, DC: sigma over mean | at most 0.01 | 0.0070872 |  | typ, sigma/mean of 20 samples | met on the schematic |
@@ -205,7 +205,7 @@ slow oscillator.
 | loop | deck, benches/loop.sp | phase margin of the op-amp and V-to-I loop, and a step response |
 | loopcell | deck, benches/loopcell.sp | leakage, Ron term, injection and delays of the timing loop |
 | jitter | deck, benches/jitter.sp | period jitter, an estimate from .noise |
-| cmp | deck, benches/cmp.sp | one comparator on a slow ramp and the 7.5 mV/ns plate ramp, loaded as SETB is: trip level (its 20-seed sigma is the offset), gain, delay, current |
+| cmp | deck, benches/cmp.sp | one comparator on a slow ramp and a 6.7 mV/ns ramp, loaded by one NOR gate (lighter than SETB's real load): trip level (its 20-seed sigma is the offset), gain, delay, current |
 | core | deck, benches/core.sp (signoff/lasrc_loop.toml) | the drawn timing loop alone, extracted, with kit-mirror bias: Ron term |
 | rules | command, python3 -m lasrc.rules (signoff/lasrc_loop.toml) | on the drawn GDS, the largest distance from an N+ area outside a well to a substrate tie (the kit's LU.b, at most 20 um) and the spacing faults beside wide lines on Metal1 to Metal5 and TopMetal2 |
 
