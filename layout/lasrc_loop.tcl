@@ -180,6 +180,50 @@ proc dummy {name net} {
     dev ${name}_dummy $net $net $net
 }
 
+# Queue parallel unit instances of equal size as one device of all their
+# fingers; LVS merges the parallel units.
+proc bias_units {names d g s} {
+    global B SIZE
+    set first [lindex $names 0]
+    foreach name $names {
+        if {$SIZE($B(netlist),$name) ne $SIZE($B(netlist),$first)} {
+            error "$name and $first differ in size: units must be equal"
+        }
+    }
+    lassign $SIZE($B(netlist),$first) model w l nf m
+    set n [llength $names]
+    set SIZE($B(netlist),${first}_x$n) [list $model [expr {$w * $n}] $l [expr {$nf * $n}] 1]
+    dev ${first}_x$n $d $g $s
+}
+
+# Queue rppd resistors of the netlist in the NMOS row as one array of equal
+# vertical segments, joined in series: one resistor, or two of equal size
+# interleaved segment by segment. ends gives each resistor's nets, first the
+# top end of its first segment, then its last end: at the bottom, onto the
+# VSS rail, for an odd count of segments, else at the top.
+set res_segment_max 13.0
+proc res {names ends} {
+    global B SIZE res_segment_max
+    set first [lindex $names 0]
+    foreach name $names {
+        if {$SIZE($B(netlist),$name) ne $SIZE($B(netlist),$first)} {
+            error "$name and $first differ in size: interleaved resistors must be equal"
+        }
+    }
+    lassign $SIZE($B(netlist),$first) model w l
+    set n [expr {int(ceil($l / $res_segment_max - 1e-6))}]
+    set bottom [expr {[lindex $ends 0 1] eq "VSS"}]
+    if {($n % 2 == 1) != $bottom} { incr n }
+    set count [llength $names]
+    set segment [expr {round(100.0 * $l / $n) / 100.0}]
+    set cell $B(name)_[join $names _]
+    set info [kit_cell $cell rppd [list w $w l $segment nx [expr {$n * $count}] bar 0 vias 0 guard 0]]
+    lassign [lindex $info 0] x1 y1 x2 y2
+    set x [expr {$B(xn) - $x1}]
+    lappend B(items) [list res $cell n $x $info $names $ends $n]
+    set B(xn) [expr {$x + $x2 + 0.9}]
+}
+
 # Queue a tie from a row's rail onto the rail net's track.
 proc tie {kind} {
     global B
@@ -219,6 +263,12 @@ proc block_end {} {
     set n_top $y_n
     set p_depth 0.0
     foreach item $B(items) {
+        if {[lindex $item 0] eq "res"} {
+            # the array's bottom contacts stand 1.4 um over the rail, its top
+            # contacts 0.9 um under the row's top
+            set n_top [expr {max($n_top, $B(y0) + 1.4 + [res_height [lindex $item 4]] + 0.9)}]
+            continue
+        }
         if {[lindex $item 0] ne "dev"} continue
         lassign $item - name kind finger x info
         lassign [lindex $info 0] x1 y1 x2 y2
@@ -260,6 +310,10 @@ proc block_end {} {
     }
 
     foreach item $B(items) {
+        if {[lindex $item 0] eq "res"} {
+            draw_res $item [expr {$n_top - 0.9}]
+            continue
+        }
         if {[lindex $item 0] eq "tie"} {
             lassign $item - kind x
             if {$kind eq "n"} {
@@ -403,6 +457,81 @@ proc block_end {} {
     return $ports
 }
 
+# Height from a resistor array's bottom contacts to its top contacts.
+proc res_height {info} {
+    set top -1e9; set bottom 1e9
+    foreach {label at} [lindex $info 1] {
+        set top [expr {max($top, [lindex $at 1])}]
+        set bottom [expr {min($bottom, [lindex $at 1])}]
+    }
+    return [expr {$top - $bottom}]
+}
+
+# A resistor end onto its net: down to the VSS rail in Metal1, or through
+# Via1 just outside the contact and up to the net's track by a stub.
+proc res_end {net x y out} {
+    global B
+    if {$net eq "VSS" && $out < 0} {
+        rect metal1 [expr {$x - 0.15}] $B(y0) [expr {$x + 0.15}] $y
+        return
+    }
+    set yv [expr {$y + 0.3 * $out}]
+    rect metal1 [expr {$x - 0.18}] [expr {min($y, $yv) - 0.18}] [expr {$x + 0.18}] [expr {max($y, $yv) + 0.18}]
+    centred via1 $x $yv 0.2 0.2
+    centred metal2 $x $yv 0.2 0.32
+    add_stub $net $x $yv n
+    set B(end,$net) [list $x $yv]
+}
+
+# Place a queued resistor array with its top contacts at y_top and join its
+# segments. Of two interleaved resistors, the first joins in Metal1 0.8 um
+# outside the contacts, the second in Metal2 through Via1 0.3 um outside.
+proc draw_res {item y_top} {
+    global B
+    lassign $item - cell kind x info names ends n
+    set y [expr {$y_top - [res_height $info] / 2.0}]
+    place $cell $x $y
+    foreach {label at} [lindex $info 1] {
+        if {[regexp {^R([12])_(\d+)$} $label -> end k]} {
+            set end_at($end,$k) [list [expr {$x + [lindex $at 0]}] [expr {$y + [lindex $at 1]}]]
+        }
+    }
+    set count [llength $names]
+    for {set r 0} {$r < $count} {incr r} {
+        set segments {}
+        for {set k $r} {$k < $n * $count} {incr k $count} { lappend segments $k }
+        for {set j 0} {$j < $n - 1} {incr j} {
+            # ends 2 are the bottom ones
+            set end [expr {$j % 2 ? 1 : 2}]
+            set out [expr {$j % 2 ? 1 : -1}]
+            lassign $end_at($end,[lindex $segments $j]) xa yc
+            lassign $end_at($end,[lindex $segments [expr {$j + 1}]]) xb
+            if {$count == 1} {
+                rect metal1 [expr {$xa - 0.18}] [expr {$yc - 0.1}] [expr {$xb + 0.18}] [expr {$yc + 0.1}]
+            } elseif {$r == 0} {
+                set yj [expr {$yc + 0.8 * $out}]
+                foreach xe [list $xa $xb] {
+                    rect metal1 [expr {$xe - 0.15}] [expr {min($yc, $yj)}] [expr {$xe + 0.15}] [expr {max($yc, $yj)}]
+                }
+                rect metal1 [expr {$xa - 0.15}] [expr {$yj - 0.1}] [expr {$xb + 0.15}] [expr {$yj + 0.1}]
+            } else {
+                set yv [expr {$yc + 0.3 * $out}]
+                foreach xe [list $xa $xb] {
+                    rect metal1 [expr {$xe - 0.18}] [expr {min($yc, $yv) - 0.18}] [expr {$xe + 0.18}] [expr {max($yc, $yv) + 0.18}]
+                    centred via1 $xe $yv 0.2 0.2
+                }
+                rect metal2 [expr {$xa - 0.16}] [expr {$yv - 0.16}] [expr {$xb + 0.16}] [expr {$yv + 0.16}]
+            }
+        }
+        lassign [lindex $ends $r] first last
+        lassign $end_at(1,[lindex $segments 0]) xe ye
+        res_end $first $xe $ye 1
+        set end [expr {$n % 2 ? 2 : 1}]
+        lassign $end_at($end,[lindex $segments end]) xe ye
+        res_end $last $xe $ye [expr {$n % 2 ? -1 : 1}]
+    }
+}
+
 proc rail_net {x} {
     global B
     foreach well $B(wells) {
@@ -473,12 +602,41 @@ foreach {a b} {XNA XNB XPA XPB XSP1 XSP2 XSN1 XSN2} {
     }
 }
 
+# Halves of two equal sets of devices, ABBA over and over, so that both
+# sides share one centroid: each device is drawn as two halves of its
+# fingers. a and b are {instances drain gate source}.
+proc abba {a b} {
+    global B SIZE
+    lassign $a names_a
+    lassign $b names_b
+    set first [lindex $names_a 0]
+    set nf [lindex $SIZE($B(netlist),$first) 3]
+    foreach name [concat $names_a $names_b] {
+        if {$SIZE($B(netlist),$name) ne $SIZE($B(netlist),$first)} {
+            error "$name and $first differ in size: a common-centroid pair needs equal devices"
+        }
+    }
+    if {$nf % 2 || [llength $names_a] != [llength $names_b]} {
+        error "$first: a common-centroid pair needs as many devices a side, of an even finger count"
+    }
+    foreach - $names_a {
+        foreach side [list $a $b $b $a] {
+            lassign $side - d g s
+            dev $first $d $g $s [list fingers [expr {$nf / 2}]]
+        }
+    }
+}
+
 # The switches' nets leave their short tracks at once, up to Metal5 in a gap
 # beside the switches, so that the comparator's nets can take the rest of
 # those tracks and the channel stays low. Tracks lie near the row that holds
-# most of their terminals, to keep the stubs of the inner nodes short.
+# most of their terminals, to keep the stubs of the inner nodes short; the
+# pairs' nets D1 D2 and E1 E2 lie on neighbouring tracks of equal reach.
 load lasrc_loop_side -silent
-block_start side cmp 0 0 {{NA D1 E2} {PA D2 E1} {ICH OUT} {A ENB} {EN VHR} {IB P2} {TAIL P1} VDD}
+block_start side cmp 0 0 {
+    {NA Y T2 F1 Q} {PA TA F2 OUT} {ICH D1 H1 ENB} {EN D2 T3 H2} {T1 E1 PP} {A E2}
+    VHR IB VDD
+}
 tie p
 
 # switches beside the plate, bias standby
@@ -490,55 +648,86 @@ set up_nets {NA PA ICH EN IB}
 set up_x [expr {$B(xn) + 0.3}]
 set B(xn) [set B(xp) [expr {$up_x + 0.8 * [llength $up_nets] + 0.5}]]
 
-# comparator bias and tail
-dev XMB IB IB VDD
-dev XMT TAIL IB VDD {merged 1}
-align
+# PMOS row: bias units as multi-finger devices beside the pairs they feed,
+# every PMOS in one well at VDD
+bias_units {XMB1 XMB2} IB IB VDD
+bias_units {XT1A XT1B XT1C XT1D XT1E XT1F} T1 IB VDD
 
-# input pair ABBA in a well of its own at the tail, over its first loads,
-# ABBA twice; dummies at the ends of both
-well TAIL
-dummy XM1 TAIL
-set pair_fingers [lindex $SIZE(cmp,XM1) 3]
-if {$pair_fingers % 2 || $SIZE(cmp,XM1) ne $SIZE(cmp,XM2)} {
-    error "the input pair needs equal devices with an even finger count"
-}
-foreach {name gate drain} {XM1 A D1 XM2 VHR D2 XM2 VHR D2 XM1 A D1} {
-    dev $name $drain $gate TAIL [list fingers [expr {$pair_fingers / 2}]]
-}
-dummy XM1 TAIL
+# input pair ABBA with dummies at both ends, over its first loads
+set x_pair $B(xp)
+dummy XM1A VDD
+abba {{XM1A XM1B XM1C} D1 A T1} {{XM2A XM2B XM2C} D2 VHR T1}
+dummy XM1A VDD
+
+# slope-lead pair ABBA beside it, over RB and CY, then its tail
+set x_lead $B(xp)
+abba {XA1 D1 A TA} {XA2 D2 Y TA}
+bias_units {XTAA XTAB XTAC} TA IB VDD
+
+# second stage ABBA over its loads, between its tail and the third stage's
+bias_units {XT2A XT2B XT2C XT2D} T2 IB VDD
+set x_second $B(xp)
+abba {XM3 E1 D1 T2} {XM4 E2 D2 T2}
+bias_units {XT3A XT3B XT3C} T3 IB VDD
+dev XM5 F1 E1 T3
+dev XM6 F2 E2 T3
+
+# PMOS diode nodes, push-pull and output inverters
+set x_out $B(xp)
+dev XP1 H1 H1 VDD
+dev XP1X H1 H2 VDD
+dev XP2X H2 H1 VDD
+dev XP2 H2 H2 VDD
+dev XOP PP H1 VDD
+dev XI1P Q PP VDD
+dev XI2P OUT Q VDD
 tie p
-dummy XM3 VSS
-foreach {name gate drain} {XM3 D1 D1 XM4 D2 D2 XM4 D2 D2 XM3 D1 D1 XM3X D2 D1 XM4X D1 D2 XM4X D1 D2 XM3X D2 D1} {
-    dev $name $drain $gate VSS
-}
-dummy XM3 VSS
-align
-well VDD
-tie p
 
-# second stage
-dev XM5 P1 D1 VSS {merged 1}
-dev XM6 P2 D2 VSS {merged 1}
-dev XM7 P1 P1 VDD
-dev XM8 P2 P2 VDD
-dev XM7X P1 P2 VDD
-dev XM8X P2 P1 VDD
-align
+# NMOS row: the first loads interleaved under the input pair, RB under the
+# lead pair, the second loads under the second stage; CY over RB
+set B(xn) [expr {max($B(xn), $x_pair)}]
+res {XR1 XR2} {{D1 VSS} {D2 VSS}}
+set B(xn) [expr {max($B(xn), $x_lead - 2.0)}]
+set x_rb $B(xn)
+res {XRB} {{A Y}}
+set B(xn) [expr {max($B(xn), $x_second)}]
+res {XR3 XR4} {{E1 VSS} {E2 VSS}}
 
-# third stage and push-pull output
-dev XM9 E1 P1 VDD {merged 1}
-dev XM10 E2 P2 VDD {merged 1}
-dev XM11 E1 E1 VSS {merged 1}
-dev XM12 E2 E2 VSS {merged 1}
-dev XM11X E1 E2 VSS
-dev XM12X E2 E1 VSS
-dev XOP OUT P1 VDD
-dev XON OUT E2 VSS {merged 1}
+# third-stage loads, H sources, push-pull and inverters under their PMOS
+set B(xn) [expr {max($B(xn), $x_out - 6.0)}]
+dev XN1 F1 F1 VSS
+dev XN1X F1 F2 VSS
+dev XN2X F2 F1 VSS
+dev XN2 F2 F2 VSS
+dev XN3 H1 F1 VSS
+dev XN4 H2 F2 VSS
+dev XON PP F2 VSS
+# its long gate's pad would reach over the narrow contacts
+dev XPK PP VDD VSS {polycov 50}
+dev XI1N Q PP VSS
+dev XI2N OUT Q VSS
 dev XSN1 OUT ENB VSS
 align
 set side [block_end]
 set side_width $B(x_end)
+
+# CY over RB, its bottom plate on VSS, its top plate through TopMetal1 to a
+# via stack beside it on RB's Y end
+lassign $SIZE(cmp,XCY) - cy_w cy_l
+set cy [kit_cell side_XCY cap_cmim [list w $cy_w l $cy_l]]
+lassign [lindex $cy 0] cx1 cy1 cx2 cy2
+lassign $B(end,Y) yx yy
+set cap_x [expr {$yx - 1.7 - $cx2}]
+set cap_y [expr {$B(y0) + 1.0 - $cy1}]
+place side_XCY $cap_x $cap_y
+stack $yx $yy 2 5
+rect metal5 [expr {$yx - 0.18}] $cap_y [expr {$yx + 0.18}] $yy
+centred metal5 $yx $cap_y 2.2 2.2
+centred via5 $yx $cap_y 1.8 1.8
+rect metal6 $cap_x [expr {$cap_y - 1.4}] [expr {$yx + 1.4}] [expr {$cap_y + 1.4}]
+set x_vss [expr {$cap_x + $cx1 + 0.3}]
+rect metal5 [expr {$x_vss - 0.18}] $B(y0) [expr {$x_vss + 0.18}] [expr {$cap_y + $cy1 + 0.5}]
+stack $x_vss $B(y0) 1 5
 foreach net $up_nets {
     lassign [dict get $side $net] x1 x2 y
     if {$x2 < $up_x + 0.3} {
