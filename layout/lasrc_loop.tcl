@@ -180,9 +180,10 @@ proc dummy {name net} {
     dev ${name}_dummy $net $net $net
 }
 
-# Queue parallel unit instances of equal size as one device of all their
-# fingers; LVS merges the parallel units.
-proc bias_units {names d g s} {
+# Queue parallel unit instances of equal size as one multi-finger device;
+# LVS merges the parallel units. A finger holds as many units as fit in
+# the row's depth (finger_max, um) and divide their count.
+proc bias_units {names d g s finger_max} {
     global B SIZE
     set first [lindex $names 0]
     foreach name $names {
@@ -192,7 +193,11 @@ proc bias_units {names d g s} {
     }
     lassign $SIZE($B(netlist),$first) model w l nf m
     set n [llength $names]
-    set SIZE($B(netlist),${first}_x$n) [list $model [expr {$w * $n}] $l [expr {$nf * $n}] 1]
+    set fold 1
+    for {set k 2} {$k <= $n} {incr k} {
+        if {$n % $k == 0 && $k * $w / $nf <= $finger_max + 1e-6} { set fold $k }
+    }
+    set SIZE($B(netlist),${first}_x$n) [list $model [expr {$w * $n}] $l [expr {$nf * $n / $fold}] 1]
     dev ${first}_x$n $d $g $s
 }
 
@@ -201,7 +206,7 @@ proc bias_units {names d g s} {
 # interleaved segment by segment. ends gives each resistor's nets, first the
 # top end of its first segment, then its last end: at the bottom, onto the
 # VSS rail, for an odd count of segments, else at the top.
-set res_segment_max 13.0
+set res_segment_max 9.5
 proc res {names ends} {
     global B SIZE res_segment_max
     set first [lindex $names 0]
@@ -649,26 +654,28 @@ set up_x [expr {$B(xn) + 0.3}]
 set B(xn) [set B(xp) [expr {$up_x + 0.8 * [llength $up_nets] + 0.5}]]
 
 # PMOS row: bias units as multi-finger devices beside the pairs they feed,
-# every PMOS in one well at VDD
-bias_units {XMB1 XMB2} IB IB VDD
-bias_units {XT1A XT1B XT1C XT1D XT1E XT1F} T1 IB VDD
+# their fingers no deeper than the input pair's; every PMOS in one well at VDD
+lassign $SIZE(cmp,XM1A) - pair_w - pair_nf
+set row_finger [expr {$pair_w / $pair_nf}]
+bias_units {XMB1 XMB2} IB IB VDD $row_finger
+bias_units {XT1A XT1B XT1C XT1D XT1E XT1F} T1 IB VDD $row_finger
+bias_units {XTAA XTAB XTAC} TA IB VDD $row_finger
 
-# input pair ABBA with dummies at both ends, over its first loads
+# slope-lead pair ABBA, over RB and CY, then the input pair ABBA with
+# dummies at both ends over its first loads, so that D1 and D2 reach from
+# the lead pair to the second stage and no further
+set x_lead $B(xp)
+abba {XA1 D1 A TA} {XA2 D2 Y TA}
 set x_pair $B(xp)
 dummy XM1A VDD
 abba {{XM1A XM1B XM1C} D1 A T1} {{XM2A XM2B XM2C} D2 VHR T1}
 dummy XM1A VDD
 
-# slope-lead pair ABBA beside it, over RB and CY, then its tail
-set x_lead $B(xp)
-abba {XA1 D1 A TA} {XA2 D2 Y TA}
-bias_units {XTAA XTAB XTAC} TA IB VDD
-
-# second stage ABBA over its loads, between its tail and the third stage's
-bias_units {XT2A XT2B XT2C XT2D} T2 IB VDD
+# second stage ABBA over its loads, beside the input pair, then its tail
 set x_second $B(xp)
 abba {XM3 E1 D1 T2} {XM4 E2 D2 T2}
-bias_units {XT3A XT3B XT3C} T3 IB VDD
+bias_units {XT2A XT2B XT2C XT2D} T2 IB VDD $row_finger
+bias_units {XT3A XT3B XT3C} T3 IB VDD $row_finger
 dev XM5 F1 E1 T3
 dev XM6 F2 E2 T3
 
@@ -683,13 +690,12 @@ dev XI1P Q PP VDD
 dev XI2P OUT Q VDD
 tie p
 
-# NMOS row: the first loads interleaved under the input pair, RB under the
-# lead pair, the second loads under the second stage; CY over RB
+# NMOS row: RB under the lead pair, the first loads interleaved under the
+# input pair, the second loads under the second stage; CY over RB
+set B(xn) [expr {max($B(xn), $x_lead - 2.0)}]
+res {XRB} {{A Y}}
 set B(xn) [expr {max($B(xn), $x_pair)}]
 res {XR1 XR2} {{D1 VSS} {D2 VSS}}
-set B(xn) [expr {max($B(xn), $x_lead - 2.0)}]
-set x_rb $B(xn)
-res {XRB} {{A Y}}
 set B(xn) [expr {max($B(xn), $x_second)}]
 res {XR3 XR4} {{E1 VSS} {E2 VSS}}
 
