@@ -20,7 +20,7 @@ test: requirements
 	$(PYTHON) -m pytest -q tests
 
 # Magic draws build/layout/lasrc_loop.gds; the rppd bodies then get their EXTBlock, and LVS
-# gets the loop's schematic without its estimated wire loads
+# gets the loop's and the comparator's schematics without their estimated wire loads
 layout: requirements
 	@mkdir -p build/layout
 	@start=$$(date +%s); \
@@ -30,6 +30,7 @@ layout: requirements
 	fi; \
 	$(PYTHON) layout/extblock.py build/layout/lasrc_loop.gds || exit 1; \
 	grep -v '^C' spice/lasrc_loop.spice > build/layout/lasrc_loop_lvs.spice || exit 1; \
+	grep -v '^C' spice/lasrc_cmp.spice > build/layout/lasrc_cmp_lvs.spice || exit 1; \
 	echo "layout: build/layout/lasrc_loop.gds in $$(( $$(date +%s) - start )) s"
 
 layout-png: layout

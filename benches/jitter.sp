@@ -52,14 +52,14 @@ XLOAD outn out vdd 0 sg13g2_inv_1
 
 .control
 * trip point and gain of the comparator
-dc VPLATE -5m 5m 20u
+dc VPLATE -5m 5m 2u
 let mid = (vecmax(v(out)) + vecmin(v(out))) / 2
 meas dc vtrip when v(out)=$&mid fall=1
-let below = vtrip - 200e-6
-let above = vtrip + 200e-6
+let below = vtrip - 20e-6
+let above = vtrip + 20e-6
 meas dc vlow find v(out) at=$&below
 meas dc vhigh find v(out) at=$&above
-let gain = abs(vhigh - vlow) / 400e-6
+let gain = abs(vhigh - vlow) / 40e-6
 set gain = "$&gain"
 alter VPLATE dc = $&vtrip
 

@@ -52,6 +52,7 @@ BLB lkb 0 V=i(vplb)-i(vqlb)
 
 * settled start: hold released, latch reset, plate A starting its ramp
 .ic v(xloop.xl.t)={vdd} v(xloop.xl.q)=0 v(xloop.xl.qb)={vdd} v(xloop.a)=-0.1 v(xloop.b)=0
+.ic v(xloop.xl_t)={vdd} v(xloop.xl_q)=0 v(xloop.xl_qb)={vdd}
 
 .option method=gear reltol=1e-4
 

@@ -1,6 +1,7 @@
 """Whole-oscillator test decks and their measurements"""
 
 import os
+import re
 import sys
 
 from lasrc import dac, measure, spice, trim
@@ -63,14 +64,21 @@ def stimulus(code, vdd, enable_at=None):
     return lines
 
 
-def transient(stop, step="0.2n", saves=(), files=(), start_from_rest=False, vectors=None):
+def start_state(netlist):
+    """The .ic nodes of START_STATE as they are named in netlist: the extracted core flattens the
+    latch, so xl.t there is xl_t."""
+    drawn = re.search(r"\bxl_t\b", netlist.read_text()) is not None
+    return {(node.replace("xl.", "xl_") if drawn else node): value for node, value in START_STATE.items()}
+
+
+def transient(stop, step="0.2n", saves=(), files=(), start_from_rest=False, vectors=None, state=START_STATE):
     """A transient with its waveforms written one per file. From an operating point unless the run
     starts from rest, with the latch state given by .ic."""
     # Gear stopped twice in the whole-oscillator runs with 'timestep too small' at node vdd
     # (fast_hot); the trapezoidal rule passes the same runs.
     lines = [".option method=trap"]
     if not start_from_rest:
-        lines += [f".ic v({node})={value}" for node, value in START_STATE.items()]
+        lines += [f".ic v({node})={value}" for node, value in state.items()]
     lines += [".save " + " ".join(saves), ".control", "set wr_singlescale", "set wr_vecnames=0"]
     lines.append(f"tran {step} {stop:.4g}" + (" uic" if start_from_rest else ""))
     lines += [f"let {name} = {expression}" for name, expression in (vectors or {}).items()]
@@ -85,7 +93,7 @@ def run_clock(corner, name, code, vdd, stop, temp=None, enable_at=None, extra_sa
     files = [("clk_out.txt", "v(clk_out)"), ("supply.txt", "i(Vsupply)")] + list(extra_files)
     saves = ["v(clk_out)", "i(Vsupply)"] + list(extra_saves)
     body = stimulus(code, vdd, enable_at) + transient(stop, saves=saves, files=files, start_from_rest=enable_at is not None,
-                                                      vectors=vectors)
+                                                      vectors=vectors, state=start_state(corner.netlist))
     spice.run(corner, name, "\n".join(body), temp=temp)
     return {file: measure.read_waveform(corner.folder / file) for file, _ in files}
 

@@ -658,14 +658,14 @@ set B(xn) [set B(xp) [expr {$up_x + 0.8 * [llength $up_nets] + 0.5}]]
 lassign $SIZE(cmp,XM1A) - pair_w - pair_nf
 set row_finger [expr {$pair_w / $pair_nf}]
 bias_units {XMB1 XMB2} IB IB VDD $row_finger
-bias_units {XT1A XT1B XT1C XT1D XT1E XT1F} T1 IB VDD $row_finger
-bias_units {XTAA XTAB XTAC} TA IB VDD $row_finger
+bias_units {XT1A XT1B XT1C XT1D} T1 IB VDD $row_finger
+bias_units {XTAA XTAB XTAC XTAD} TA IB VDD $row_finger
 
 # slope-lead pair ABBA, over RB and CY, then the input pair ABBA with
 # dummies at both ends over its first loads, so that D1 and D2 reach from
 # the lead pair to the second stage and no further
 set x_lead $B(xp)
-abba {XA1 D1 A TA} {XA2 D2 Y TA}
+abba {{XA1A XA1B XA1C} D1 A TA} {{XA2A XA2B XA2C} D2 Y TA}
 set x_pair $B(xp)
 dummy XM1A VDD
 abba {{XM1A XM1B XM1C} D1 A T1} {{XM2A XM2B XM2C} D2 VHR T1}
@@ -675,7 +675,7 @@ dummy XM1A VDD
 set x_second $B(xp)
 abba {XM3 E1 D1 T2} {XM4 E2 D2 T2}
 bias_units {XT2A XT2B XT2C XT2D} T2 IB VDD $row_finger
-bias_units {XT3A XT3B XT3C} T3 IB VDD $row_finger
+bias_units {XT3A XT3B XT3C XT3D} T3 IB VDD $row_finger
 dev XM5 F1 E1 T3
 dev XM6 F2 E2 T3
 
@@ -724,10 +724,12 @@ set cy [kit_cell side_XCY cap_cmim [list w $cy_w l $cy_l]]
 lassign [lindex $cy 0] cx1 cy1 cx2 cy2
 lassign $B(end,Y) yx yy
 set cap_x [expr {$yx - 1.7 - $cx2}]
-set cap_y [expr {$B(y0) + 1.0 - $cy1}]
+set cap_y [expr {$B(y0) + 0.4 - $cy1}]
 place side_XCY $cap_x $cap_y
-stack $yx $yy 2 5
-rect metal5 [expr {$yx - 0.18}] $cap_y [expr {$yx + 0.18}] $yy
+# Metal4 down from Y's end, which can sit level with the Metal5 tracks above
+stack $yx $yy 2 4
+rect metal4 [expr {$yx - 0.18}] $cap_y [expr {$yx + 0.18}] $yy
+stack $yx $cap_y 4 5
 centred metal5 $yx $cap_y 2.2 2.2
 centred via5 $yx $cap_y 1.8 1.8
 rect metal6 $cap_x [expr {$cap_y - 1.4}] [expr {$yx + 1.4}] [expr {$cap_y + 1.4}]

@@ -3,28 +3,14 @@
 .subckt lasrc_loop VDD VSS EN ICH VHR IBC1 IBC2 CLK_OUT
 
 * timing capacitor, bottom plate (MINUS) on B
-XCT A B cap_cmim w=50.4u l=50.4u ; 3.80 pF: 16.0 MHz at 27.5 uA (code 57) with the loop's delays
-
-* estimated wire loads, for simulation of this schematic
-* Plate and port totals from the drawn core's extraction (signoff extract, typ); B holds
-* the Metal5 bottom plate, 7.14 aF/um2 over 2450 um2 and 27.5 aF/um over 198 um of edge.
-* The extraction also loads the comparators' and drivers' inner nodes, which these
-* lines do not hold. Every line starting with C is a wire load: `make layout` drops
-* them from the view that LVS compares.
-CPB B VSS 23f ; bottom plate to substrate
-CWB B VSS 25f ; plate wiring
-CPA A VSS 32f ; plate wiring
-CWI ICH VSS 44f ; ICH across the core
-CWV VHR VSS 20f ; VHR to both comparators
-CW1 IBC1 VSS 20f ; bias line
-CW2 IBC2 VSS 20f ; bias line
+XCT A B cap_cmim w=50.4u l=50.4u ; 3.80 pF: 16.0 MHz at 27.5 uA (code 57) on the extracted core
 
 * grounding switches
 * Ron*W is 0.70 kOhm*um (typ) to 0.85 (slow_cold) and the off leakage 6.8 nA/um at
-* fast_hot, 0.1 V below gate and bulk: 12 um gives a Ron term of 1.1 to 1.5 % of T
-* and at most 0.45 % of ICH of leakage.
-XNA A NA VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 ; product rule, see above
-XNB B NB VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 ; product rule, see above
+* fast_hot, 0.1 V below gate and bulk: 13 um keeps the Ron term under 2 % of T at
+* code 57, where the fast corner's period is shortest, and the leakage under 0.5 % of ICH.
+XNA A NA VSS VSS sg13_lv_nmos w=13u l=0.13u ng=4 ; product rule, see above
+XNB B NB VSS VSS sg13_lv_nmos w=13u l=0.13u ng=4 ; product rule, see above
 
 * steering switches, common gate
 XPA A PA ICH VDD sg13_lv_pmos w=8u l=0.13u ng=4 ; the DAC's assumed size, Vsg 0.45 to 0.7 V over corners

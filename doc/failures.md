@@ -105,7 +105,7 @@ Fix: an rppd and cap_cmim RC (0.52 us) into a detector with a strong PMOS and a 
 trips near VDD - |Vtp|. In the CI run the first full-swing edge came 499 to 532 ns after EN over
 the three corners (osc bench).
 
-## Comparator speed, current and offset (open)
+## Comparator speed, current and offset
 
 What failed: the first-cut comparator's delay was 1.09 ns at typ against the plan's 0.8 ns (cmp
 bench, first full `signoff run`), its delay moved 72 ps over supply against 40 ps, it draws about
@@ -132,11 +132,28 @@ to 85 C. The first stage's nodes (10 to 25 fF, 5 to 10 uA a side) cost 0.4 to 0.
 resistor-loaded first stage followed by the first cut's stages (run by hand, 40 candidates at
 typ) found nothing faster than 2.0 ns below 100 uA.
 
-Fix: not yet. The comparator's delay enters the period four times, so the fixed delay share of
-the period compresses the trim reach: an offset-first comparator must also be at least as fast
-as the first cut, and its inner nodes must carry the drawn core's wiring (see "Drawn core slower
-than its schematic"). The first-cut comparator stays in the design, and comparator_delay,
-comparator_gain, cmp_offset and osc_spread stand in signoff/pending.
+Third attempt, a parameter search of resistor-loaded stages without feed-forward (run by hand
+on a copy of the cmp deck with the SETB wire's 40 fF added): the offset fell to about 1 mV, but
+the delay stayed at 2.0 to 2.6 ns. A chain of linear stages lags a ramp by about e ln(G)/w, where
+G is the gain it needs at the decision and w the gain-bandwidth of one stage; with the 20 to
+100 fF that a matched first stage puts on its nodes, w is about 1.5e10/s at these currents, so
+no such chain reaches 0.8 ns.
+
+Fix, fourth attempt: the lag is cancelled by a slope lead whose time constant is passive. A
+second pair (15 uA against the main pair's 30 uA) compares the plate with a copy delayed through
+an rppd and a cap_cmim (about 9 ns); on a steady ramp its output adds to the first loads as if the
+plate were a fixed time ahead, and on a slow ramp it adds nothing, so the trip level keeps the
+main pair's accuracy. The lead is set by RB*CY and the two pairs' current ratio, not by a gm
+alone, which the second attempt's capacitor between sources was, so it moves little with
+temperature. The front end is a resistor-loaded pair of three W16/L0.5 ng=2 instances a side and
+a resistor-loaded W16/L0.5 second stage; output inverters drive SETB's wire. On the cmp deck
+(`signoff sim signoff/lasrc.toml cmp --corner typ,slow_cold,fast_hot`, SETB's real gates and
+40 fF of wire, 7.5 mV/ns) it gave a delay of 0.43 ns at typ, 0.49 ns at slow_cold and fast_hot,
+gain 14,600 or more, and a trip-level sigma of 1.12 mV over 20 seeds at typ; it draws 100 to
+122 uA, above the plan's 60 uA, and the whole oscillator draws 366 uA at typ against 400 uA. Its
+delay rises with the slope of the ramp (0.27 ns at 5 mV/ns, 0.82 ns at 10 mV/ns, hand runs at
+typ), because the lead pair compresses at its larger inputs; in the loop this costs reach at
+high codes as much as the lower delay gains at low codes.
 
 ## Whole-oscillator transients stopping at fast_hot
 
