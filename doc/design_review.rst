@@ -4,7 +4,8 @@ Design review
 The plan of lasrc was reviewed before any circuit was drawn, by reading and hand calculation
 against the specification and the locked limits. Each row below is a failing case that the review
 showed, the fix taken into the plan, the test or run that shows it closed, and its state. The states
-name the signoff run of 2026-12-24 (`signoff run signoff/lasrc.toml` on 8 cores). R12 to R17
+name the signoff run of 2026-12-24 (`signoff run signoff/lasrc.toml` on 8 cores) on the design
+   whose timing loop is the drawn core's extraction. R12 to R17
 come from the second review, held after the first circuit landed.
 
 .. list-table::
@@ -24,7 +25,7 @@ come from the second review, held after the first circuit landed.
      - VHR lowered to 0.10 V; NA/NB width from the product of Ron share and leakage share; leakage
        at most 0.5% of ICH and the Ron term at most 2% of T.
      - loopcell bench (leak_pct, ron_term_pct); drift row at fast_hot
-     - Closed on the schematic: leakage at most 0.43% of ICH and Ron term at most 1.45% of T (fast_hot); 0.506% at the ff/wcs crossing is listed open.
+     - Closed on the extracted core: leakage at most 0.27% of ICH and Ron term at most 1.50% of T (fast_hot); at the crossings at most 0.30% and 1.93%.
    * - R2
      - Units matched to 1.5% fail the 20-seed step row at the carries 7-8, 15-16 and 31-32.
      - High
@@ -45,20 +46,20 @@ come from the second review, held after the first circuit landed.
      - High
      - Typical trim code 57; the osc_typ row holds the typical corner within 2% at that code.
      - trim bench (code at each corner); osc_typ
-     - Closed on the schematic: trimmed errors within 0.18% at every corner; 15.97 MHz at code 57.
+     - Closed on the extracted core: trimmed errors within 0.22% at every corner (codes 10, 55 and 105); 16.10 MHz at code 57.
    * - R5
      - The NAND latch's outputs overlap by 30 to 40 ps, so both grounding switches short CT and
        lose about 16% of VHR at each flip.
      - Medium
      - NA/NB drivers break-before-make, PA/PB drivers make-before-break.
      - osc bench (gap_ps) at every corner; supply row
-     - Closed on the schematic: gap at least 102 ps (fast_hot).
+     - Closed on the extracted core: gap at least 184 ps (ff_cold_high crossing).
    * - R6
      - Switch charge and Ron move with supply by about 0.4% of T, against an unsigned budget of 1%.
      - Medium
      - Supply budget written with signs; a separate rail for the switch drivers as fallback.
      - supply row; loopcell bench (inj_mv)
-     - Closed on the schematic: -0.750% to +0.512% (slow_cold), third attempt; no margin left.
+     - Open: -1.10% at 1.08 V at slow_cold on the extracted core (the schematic gave -0.63%); the drawn switch drivers are slower and fall with supply (doc/failures.md).
    * - R7
      - The model's equation had no injection, leakage, measured Ron or driver delay, which are
        several percent of T at fast_hot.
@@ -74,7 +75,7 @@ come from the second review, held after the first circuit landed.
      - Full search in the trim bench only; drift and supply predict the code from two periods and
        the DC DAC table and try one neighbour; transients start from an operating point.
      - wall time of each configuration, printed by CI
-     - Closed, with no margin: the whole .ci/run took 29 minutes 42 seconds on 8 cores on a clean clone (signoff/lasrc.toml 1,738 s).
+     - Open: whole-oscillator transients on the extracted core take about 2.3 times as long as on the schematic, so the spec checks of signoff/lasrc.toml took 52 minutes in a local run (shared with a crossings run), beyond the 30-minute aim; the CI time is in the README.
    * - R9
      - The trim logic hangs without an oscillator, and a 16-bit count wraps on a long window.
      - High
@@ -119,7 +120,7 @@ come from the second review, held after the first circuit landed.
      - High
      - Offset sigma at most 1.4 mV; untrimmed sigma/mean at most 1.5%.
      - cmp_offset and osc_spread rows (20 seeds at typ)
-     - Open: 6.9% with the first-cut comparator; an offset-first redesign reached 1.26 mV and 1.55% but 2.9 ns of delay, which breaks the trim range (doc/failures.md).
+     - Closed on the extracted core: comparator offset 1.16 mV sigma and untrimmed spread 0.68% over 20 seeds at typ, with a slope lead that keeps the delay within 0.8 ns (doc/failures.md).
    * - R13
      - The bias chain that copies Iref into ICH adds about 1.7% of ICH sigma.
      - High
@@ -131,13 +132,13 @@ come from the second review, held after the first circuit landed.
      - High
      - Spares from measured periods at codes 0 and 127 at the trim point, at least 5% each side.
      - trim_spare_low and trim_spare_high rows (trim bench)
-     - Open: 4.25% below at fast_hot, 4.95% above at slow_cold.
+     - Open: 4.90% below at fast_hot, 6.39% above at slow_cold on the extracted core; re-centring by one or two codes is not run yet.
    * - R15
      - The bottom-plate estimate (440 fF) is ten times the kit's figure.
      - High
      - Plate loads from the kit's figures, then from the drawn core's extraction; CT re-centred.
      - osc_typ and duty on the extracted netlist
-     - Open: the schematic carries the extracted plate loads and sits at 15.97 MHz, but the extracted core runs at 14.80 MHz, since wiring doubles the comparator delay; it does not yet replace the schematic.
+     - Closed: the extracted core replaces the schematic in every bench; CT re-centred on it to 16.10 MHz at code 57, duty 50.98 to 51.60%.
    * - R16
      - The model's equation counts the comparator delay twice and Ron once.
      - High

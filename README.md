@@ -27,7 +27,7 @@ EN ----------------------------------------------------------> [lasrc_loop: CT, 
 | lasrc_vi | spice/lasrc_vi.spice | PMOS master and cascode into R1+R2 (VHR = 0.10 V), comparator bias sinks, DAC master |
 | lasrc_dac | spice/lasrc_dac.spice | base of 180 units and 7 binary bits, one instance a unit, steered to ICH or a dump node |
 | lasrc_loop | spice/lasrc_loop.spice | CT, grounding switches NA/NB, steering switches PA/PB, two comparators, latch |
-| lasrc_cmp | spice/lasrc_cmp.spice | PMOS-input comparator with push-pull output |
+| lasrc_cmp | spice/lasrc_cmp.spice | PMOS-input comparator with a slope lead, push-pull stage and output inverters |
 | lasrc_latch | spice/lasrc_latch.spice | NAND SR latch, start-up hold, switch drivers, output buffer |
 
 lasrc_loop, with its two comparators and the latch, is drawn by one Magic Tcl script,
@@ -35,8 +35,9 @@ layout/lasrc_loop.tcl, from the kit's device generators (`make layout` writes
 build/layout/lasrc_loop.gds). The script places and wires every device by hand and reads the
 device sizes and CT's side from the three netlists. CT is one cap_cmim with its bottom plate on B,
 the switches sit beside the plates with plate wires of equal length, and each comparator's input
-pair and first loads are drawn ABBA with dummies. The drawn core is 145.9 um by 100.9 um
-(14,717 um2, from signoff's LVS of the drawn core).
+pair, lead pair and second-stage pair are drawn as interdigitated ABBA halves with dummies, over
+their rppd loads interleaved segment by segment. The drawn core is 24,117 um2 (from signoff's LVS
+of the drawn core, 2026-12-24).
 
 ![The drawn timing loop](doc/lasrc_loop_layout.png)
 
@@ -48,12 +49,12 @@ The picture is made by `make layout-png` (layout/lasrc_loop_png.py).
 |---|---|---|
 | VREF, Iref | 0.40 V, 20 uA | bench reference through 1 kOhm, R1 + R2 = 20 kOhm of rppd |
 | VHR | 0.100 V | R2 = 5 kOhm, one of four equal rppd segments |
-| CT | 3.80 pF, one cap_cmim 50.4 um square | centres the typical corner at the typical trim code on the schematic, with the plate loads of the drawn core |
+| CT | 3.80 pF, one cap_cmim 50.4 um square | centres the typical corner at the typical trim code on the drawn core's extraction (16.10 MHz) |
 | DAC unit | W 4 um, L 12 um, about 114 nA | one instance a unit; unit sigma(I)/I 0.64% over 20 seeds |
 | ICH | (180 + code) units; 27.5 uA at code 57 (ICH/Iref 1.376 at typ, dac bench) | base of 180 units (W2/L4 fingers) and bits of 1 to 64; the DAC master has its own NMOS reference of W8/L16 |
-| NA, NB | W 12 um, L 0.13 um | Ron term at most 2% of T, off leakage at most 0.5% of ICH |
+| NA, NB | W 13 um, L 0.13 um | Ron term at most 2% of T, off leakage at most 0.5% of ICH |
 | PA, PB | W 8 um, L 0.13 um, bulk at VDD | common-gate steering, modest Vsg for the DAC's headroom |
-| comparators | PMOS pair, 40 uA tail from 10 uA of IBC | gain at least 400 |
+| comparators | resistor-loaded PMOS pair of 24 um2 a side and its twin as a slope lead, 20 uA each; about 110 uA in all from 10 uA of IBC | offset sigma at most 1.4 mV, delay at most 0.8 ns on the plate ramp |
 | start-up hold | 0.52 us rppd and cap_cmim timer | releases after the bias has settled |
 
 The typical trim code is 57 (`typ_code` in spice/lasrc_code.spice, which every
@@ -73,65 +74,66 @@ simulation includes and lasrc/__init__.py reads): the typical corner sits near
 ## Results
 
 The table is `spec/table.md` of `signoff run signoff/lasrc.toml` on 8 cores on 2026-12-24, run
-from the project's tree at the commit that recorded it. Every figure comes from the schematic
-netlists, the timing loop with its estimated wire loads (the plate and port totals of its drawn
-core's extraction); no figure here comes from the extracted loop or from the model. Rows marked
-missed or not measured stand in `signoff/pending` with their reasons, so the run ends SIGNOFF
-OPEN, not SIGNOFF PASS.
+from the project's tree at the commit that recorded it. The timing loop in every bench that holds
+it is the drawn core's extracted netlist; the op-amp, V-to-I block and DAC are schematics, and the
+comparator deck (the three comparator rows) simulates the comparator's schematic with the
+extraction's node totals as wire loads. signoff labels the whole configuration "on the
+schematic", since its kind is models. No figure comes from the model. Rows marked missed or not
+measured stand in `signoff/pending` with their reasons, so the run ends SIGNOFF OPEN, not
+SIGNOFF PASS.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| Frequency at the typical trim code, typical corner | at least 15.68, at most 16.32 | 15.965 | MHz | typ | met on the schematic |
-| Frequency at the typical trim code at every corner, within the trim's reach of 16 MHz | at least 12, at most 21 | 13.316 | MHz | slow_cold | met on the schematic |
-| Trimmed frequency error at 27 C and 1.2 V, each process corner | at least -0.4, at most 0.4 | -0.1796 | % | fast_hot temp=27 vdd=1.2 | met on the schematic |
-| Drift from the 27 C trim over -40 to 85 C at 1.2 V | at least -3, at most 3 | -1.3489 | % | typ temp=85 vdd=1.2 | met on the schematic |
-| Drift from the 27 C trim over -40 to 85 C at 1.2 V (stretch) | at least -1.5, at most 1.5 | -1.3489 | % | typ temp=85 vdd=1.2 | met on the schematic (stretch) |
-| Frequency change over 1.08 to 1.32 V at 27 C, at the trimmed code | at least -0.75, at most 0.75 | -0.7498 | % | slow_cold temp=27 vdd=1.08 | met on the schematic |
-| Trim DAC before trim: smallest step, every corner | at least 0 | 0.99365 | LSB | fast_hot | met on the schematic |
-| Trim DAC before trim: largest \ | DNL\ | , every corner | at most 0.5 | 0.030509 | 0.00066723 |
-| Trim DAC before trim: largest step as a share of frequency, every corner | at most 0.6 | 0.54336 | % | slow_cold | met on the schematic |
-| Trim DAC, 20-seed mismatch: smallest step | at least 0 | 0.91287 | LSB | typ sample 19 | met on the schematic |
-| Trim DAC, 20-seed mismatch: largest \ | DNL\ |  | at most 0.5 | 0.11821 | 0.011846 |
-| Trim DAC, 20-seed mismatch: largest step as a share of frequency | at most 0.6 | 0.54838 | % | typ sample 18 | met on the schematic |
-| Trim reach below nominal: f(code 0) / f(typical trim code) - 1 | at most -20 | -21.692 | % | fast_hot | met on the schematic |
-| Trim reach above nominal: f(code 127) / f(typical trim code) - 1 | at least 20 | 25.828 | % | fast_hot | met on the schematic |
-| Output duty cycle, every corner | at least 47, at most 53 | 50.584 | % | slow_cold | met on the schematic |
-| First full-swing output edge after enable, every corner | at most 1000 | 532.24 | ns | fast_hot | met on the schematic |
-| Supply current at the typical corner, trimmed to 16 MHz | at most 400 | 348.85 | uA | typ temp=27 vdd=1.2 | met on the schematic |
-| Period jitter, rms (estimate from .noise) | at most 30 | 67.771 | ps | fast_hot | missed on the schematic (stretch) |
-| Phase margin of the op-amp and V-to-I loop | at least 45 | 64.145 | deg | fast_hot | met on the schematic |
-| Model frequency against the transistors at the typical trim code | at least -0.5, at most 0.5 |  | % |  | not measured |
-| Self-checking trim-search bench around the model: failed checks | at most 0 |  |  |  | not measured |
-| Reset test in Icarus: output bits unknown after reset | at most 0 |  |  |  | not measured |
-| Stock OpenROAD flow: routing and DRC violations | at most 0 |  |  |  | not measured |
-| Worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  | not measured |
-| Worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  | not measured |
-| Worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  | not measured |
-| Worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  | not measured |
-| One DAC unit's current over 20 mismatch seeds: sigma over mean | at most 0.0075 | 0.0063875 |  | typ, sigma/mean of 20 samples | met on the schematic |
-| Saturation margin of the DAC's most loaded stack, output through a PA replica | at least 100 | 112.14 | mV | slow_cold | met on the schematic |
-| Non-overlap of the grounding switches NA and NB | at least 0 | 101.8 | ps | fast_hot | met on the schematic |
-| Off-switch leakage into the released plate, share of ICH | at most 0.5 | 0.42968 | % | fast_hot | met on the schematic |
-| Ron term of the grounding switches, share of the period | at most 2 | 1.4476 | % | fast_hot | met on the schematic |
-| Comparator gain, output from 0.6 to 0.4 VDD on a slow ramp | at least 400 | 388.25 |  | fast_hot | missed on the schematic |
-| Comparator delay on a 6.7 mV/ns ramp through VHR | at most 0.8 | 1.326 | ns | slow_cold | missed on the schematic |
-| Comparator trip level over 20 mismatch seeds: sigma | at most 1.4 |  | mV |  | not measured |
-| Frequency at the typical trim code over 20 mismatch seeds: sigma over mean | at most 0.015 | 0.068955 |  | typ, sigma/mean of 20 samples | missed on the schematic |
-| ICH at the typical trim code over 20 mismatch seeds, DC: sigma over mean | at most 0.01 | 0.0070872 |  | typ, sigma/mean of 20 samples | met on the schematic |
-| Reach below the trimmed code: 1 - f(code 0) / f(trimmed code) | at least 5 | 4.2531 | % | fast_hot temp=27 vdd=1.2 | missed on the schematic |
-| Reach above the trimmed code: f(code 127) / f(trimmed code) - 1 | at least 5 | 4.9525 | % | slow_cold temp=27 vdd=1.2 | missed on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Frequency at the typical trim code, typical corner | at least 15.68, at most 16.32 | 16.102 | MHz | typ | 16.102 | 16.102 | met on the schematic |
+| Frequency at the typical trim code at every corner, within the trim's reach of 16 MHz | at least 12, at most 21 | 19.702 | MHz | fast_hot | 13.659 | 19.702 | met on the schematic |
+| Trimmed frequency error at 27 C and 1.2 V, each process corner | at least -0.4, at most 0.4 | -0.2151 | % | fast_hot temp=27 vdd=1.2 | -0.2151 | -0.12532 | met on the schematic |
+| Drift from the 27 C trim over -40 to 85 C at 1.2 V | at least -3, at most 3 | 1.6975 | % | slow_cold temp=-40 vdd=1.2 | -0.74232 | 1.6975 | met on the schematic |
+| Drift from the 27 C trim over -40 to 85 C at 1.2 V (stretch) | at least -1.5, at most 1.5 | 1.6975 | % | slow_cold temp=-40 vdd=1.2 | -0.74232 | 1.6975 | missed on the schematic (stretch) |
+| Frequency change over 1.08 to 1.32 V at 27 C, at the trimmed code | at least -0.75, at most 0.75 | -1.095 | % | slow_cold temp=27 vdd=1.08 | -1.095 | 0.65452 | missed on the schematic |
+| Trim DAC before trim: smallest step, every corner | at least 0 | 0.99365 | LSB | fast_hot | 0.99365 | 0.99972 | met on the schematic |
+| Trim DAC before trim: largest \|DNL\|, every corner | at most 0.5 | 0.030509 | LSB | fast_hot | 0.00066723 | 0.030509 | met on the schematic |
+| Trim DAC before trim: largest step as a share of frequency, every corner | at most 0.6 | 0.54336 | % | slow_cold | 0.52461 | 0.54336 | met on the schematic |
+| Trim DAC, 20-seed mismatch: smallest step | at least 0 | 0.91287 | LSB | typ sample 19 | 0.91287 | 0.99515 | met on the schematic |
+| Trim DAC, 20-seed mismatch: largest \|DNL\| | at most 0.5 | 0.11821 | LSB | typ sample 16 | 0.011846 | 0.11821 | met on the schematic |
+| Trim DAC, 20-seed mismatch: largest step as a share of frequency | at most 0.6 | 0.54838 | % | typ sample 18 | 0.53238 | 0.54838 | met on the schematic |
+| Trim reach below nominal: f(code 0) / f(typical trim code) - 1 | at most -20 | -22.389 | % | typ | -22.695 | -22.389 | met on the schematic |
+| Trim reach above nominal: f(code 127) / f(typical trim code) - 1 | at least 20 | 24.63 | % | typ | 24.63 | 24.972 | met on the schematic |
+| Output duty cycle, every corner | at least 47, at most 53 | 51.596 | % | slow_cold | 50.984 | 51.596 | met on the schematic |
+| First full-swing output edge after enable, every corner | at most 1000 | 540.03 | ns | fast_hot | 510.98 | 540.03 | met on the schematic |
+| Supply current at the typical corner, trimmed to 16 MHz | at most 400 | 383.84 | uA | typ temp=27 vdd=1.2 | 383.84 | 383.84 | met on the schematic |
+| Period jitter, rms (estimate from .noise) | at most 30 | 69.744 | ps | typ | 62.246 | 69.744 | missed on the schematic (stretch) |
+| Phase margin of the op-amp and V-to-I loop | at least 45 | 64.145 | deg | fast_hot | 64.145 | 75.995 | met on the schematic |
+| Model frequency against the transistors at the typical trim code | at least -0.5, at most 0.5 |  | % |  |  |  | not measured |
+| Self-checking trim-search bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
+| Reset test in Icarus: output bits unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Stock OpenROAD flow: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| One DAC unit's current over 20 mismatch seeds: sigma over mean | at most 0.0075 | 0.0063875 |  | typ, sigma/mean of 20 samples | 0.0063875 | 0.0063875 | met on the schematic |
+| Saturation margin of the DAC's most loaded stack, output through a PA replica | at least 100 | 112.14 | mV | slow_cold | 112.14 | 169.59 | met on the schematic |
+| Non-overlap of the grounding switches NA and NB | at least 0 | 194.37 | ps | fast_hot | 194.37 | 489.62 | met on the schematic |
+| Off-switch leakage into the released plate, share of ICH | at most 0.5 | 0.27317 | % | fast_hot | 0.0031727 | 0.27317 | met on the schematic |
+| Ron term of the grounding switches, share of the period | at most 2 | 1.503 | % | fast_hot | 1.2718 | 1.503 | met on the schematic |
+| Comparator gain, output from 0.6 to 0.4 VDD on a slow ramp | at least 400 | 8367.6 |  | slow_cold | 8367.6 | 9448 | met |
+| Comparator delay on the plate ramp (7.5 mV/ns) through VHR, loaded by the latch inputs and the SETB wire | at most 0.8 | 0.15721 | ns | fast_hot | -0.46377 | 0.15721 | met |
+| Comparator trip level over 20 mismatch seeds: sigma | at most 1.4 | 1.1643 | mV | typ, sigma of 20 samples | 1.1643 | 1.1643 | met |
+| Frequency at the typical trim code over 20 mismatch seeds: sigma over mean | at most 0.015 | 0.0068338 |  | typ, sigma/mean of 20 samples | 0.0068338 | 0.0068338 | met on the schematic |
+| ICH at the typical trim code over 20 mismatch seeds, DC: sigma over mean | at most 0.01 | 0.0070872 |  | typ, sigma/mean of 20 samples | 0.0070872 | 0.0070872 | met on the schematic |
+| Reach below the trimmed code: 1 - f(code 0) / f(trimmed code) | at least 5 | 4.8956 | % | fast_hot temp=27 vdd=1.2 | 4.8956 | 34.228 | missed on the schematic |
+| Reach above the trimmed code: f(code 127) / f(trimmed code) - 1 | at least 5 | 6.3856 | % | slow_cold temp=27 vdd=1.2 | 6.3856 | 51.774 | met on the schematic |
 
-The supply row is met with no margin (-0.7498% at 1.08 V at slow_cold, after three recorded
-attempts in doc/failures.md). The last twelve rows are the project's own, taken from the design
-budgets of the plan.
+The supply row is missed on the drawn core (-1.10% at 1.08 V at slow_cold), although the same
+circuit met it on its schematic (-0.63%): the drawn switch drivers are slower. The fast corner
+keeps 4.90% of reach below its trimmed code against 5%. Both stand in signoff/pending, and
+doc/failures.md has their figures. The rows after the flow rows are the project's own, taken from
+the design budgets of the plan.
 
 The drawn timing loop, `signoff run signoff/lasrc_loop.toml` on the same day: DRC 0 errors in the
-kit's deck, LVS matched, 14,717 um2, the Ron term of the extracted core alone (core bench) 1.08 to
-1.54% of the period against at most 2%, the largest distance from N+ to a substrate tie 3.7 um
+kit's deck, LVS matched, 24,117 um2, the Ron term of the extracted core alone (core bench) 1.18 to
+1.92% of the period against at most 2%, the largest distance from N+ to a substrate tie 10.8 um
 against 20 um and no wide-line spacing fault (rules bench), and the cut plate wire caught by LVS.
-With the extracted loop in the whole oscillator (a scratch run with its layout key set), the
-comparator delay doubles and the oscillator runs at 14.80 MHz at the typical trim code, so the
-extraction does not replace the schematic yet; doc/failures.md has the figures.
 
 ## Getting started
 
@@ -155,14 +157,15 @@ seconds: 1,738 s for signoff/lasrc.toml and 37 s for signoff/lasrc_loop.toml.
 
 `signoff` judges every row of the specification at the typical, slow_cold and fast_hot corners,
 with 20-seed mismatch runs on the DAC, comparator and oscillator rows. Its configuration is
-`signoff/lasrc.toml`, which includes the locked limits `signoff/lasrc.limits.toml` and still
-simulates the timing loop's schematic with its estimated wire loads. The drawn timing loop has a
+`signoff/lasrc.toml`, which includes the locked limits `signoff/lasrc.limits.toml`. Its
+lasrc_loop cell has a layout, so every bench that holds the timing loop simulates the drawn core's
+extracted netlist; the other blocks are schematics. The drawn timing loop has a
 configuration of its own, `signoff/lasrc_loop.toml` (kind analog): DRC, LVS, its extracted
 netlist in the core bench (Ron term at every corner), the project's own rule bench, and the
 planted layout fault, a cut plate wire that LVS must catch. The last line of a run is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the
 pending list `signoff/pending`, each row with its reason. While the rows for the model, the trim
-logic, its flow and the drawn core are open, no release can be cut.
+logic and its flow are open, no release can be cut.
 
 To run one bench at one corner while you work:
 

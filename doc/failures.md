@@ -139,21 +139,24 @@ G is the gain it needs at the decision and w the gain-bandwidth of one stage; wi
 100 fF that a matched first stage puts on its nodes, w is about 1.5e10/s at these currents, so
 no such chain reaches 0.8 ns.
 
-Fix, fourth attempt: the lag is cancelled by a slope lead whose time constant is passive. A
-second pair (15 uA against the main pair's 30 uA) compares the plate with a copy delayed through
-an rppd and a cap_cmim (about 9 ns); on a steady ramp its output adds to the first loads as if the
-plate were a fixed time ahead, and on a slow ramp it adds nothing, so the trip level keeps the
-main pair's accuracy. The lead is set by RB*CY and the two pairs' current ratio, not by a gm
-alone, which the second attempt's capacitor between sources was, so it moves little with
-temperature. The front end is a resistor-loaded pair of three W16/L0.5 ng=2 instances a side and
-a resistor-loaded W16/L0.5 second stage; output inverters drive SETB's wire. On the cmp deck
-(`signoff sim signoff/lasrc.toml cmp --corner typ,slow_cold,fast_hot`, SETB's real gates and
-40 fF of wire, 7.5 mV/ns) it gave a delay of 0.43 ns at typ, 0.49 ns at slow_cold and fast_hot,
-gain 14,600 or more, and a trip-level sigma of 1.12 mV over 20 seeds at typ; it draws 100 to
-122 uA, above the plan's 60 uA, and the whole oscillator draws 366 uA at typ against 400 uA. Its
-delay rises with the slope of the ramp (0.27 ns at 5 mV/ns, 0.82 ns at 10 mV/ns, hand runs at
-typ), because the lead pair compresses at its larger inputs; in the loop this costs reach at
-high codes as much as the lower delay gains at low codes.
+Fourth attempt: the lag is cancelled by a slope lead whose time constant is passive. A second
+pair compares the plate with a copy delayed through an rppd and a cap_cmim, and its output adds to
+the first loads as if the plate were a fixed time ahead; on a slow ramp it adds nothing, so the
+trip level keeps the main pair's accuracy. The first version (a 15 uA lead pair against a 30 uA
+main pair, a 9 ns copy) met every comparator row on its own deck, but its lead pair saw 45 to
+90 mV between plate and copy and compressed, so its lead shrank as the ramp steepened (delay
+0.27 ns at 5 mV/ns, 0.82 ns at 10 mV/ns, hand runs at typ). In the drawn core at fast_hot this
+cost the high codes as much reach as it gained, and the range bench gave f(code 0) 19.80% below
+the typical trim code against the locked 20%.
+
+Fix, fifth attempt: the lead pair is made the main pair's twin (20 uA each, three W16/L0.5 ng=2
+instances a side) and the copy trails by only about 20 mV, so the lead pair stays linear and its
+lead moves neither with the slope nor with temperature (0.20, 0.31 and 0.27 ns at -40, 27 and
+85 C at typ, hand runs with the extracted wire loads). The third stage got 20 uA and half
+cross-coupling, which took the wiring's lag out of it. On the cmp deck with the extraction's wire
+loads on its nodes (`signoff run signoff/lasrc.toml`, 2026-12-24) the comparator meets gain,
+delay and offset at every corner (see the README). It draws 104 to 127 uA against the plan's
+60 uA; the whole oscillator draws 384 uA at typ against 400 uA.
 
 ## Whole-oscillator transients stopping at fast_hot
 
@@ -212,7 +215,7 @@ by 92 ps, over 1.08 to 1.32 V at slow_cold; the Ron term moves the other way (1.
 Fix: not yet. The third attempt is recorded here; the row stands in signoff/pending with its best
 figure. A faster, flatter switch driver or the drivers' own rail remain.
 
-## Drawn core slower than its schematic (open)
+## Drawn core slower than its schematic
 
 What failed: with the drawn core's extraction in place of the schematic, the oscillator ran at
 14.80 MHz at the typical trim code against 16.54 MHz on the schematic, the comparator delay in the
@@ -226,12 +229,28 @@ fF of device capacitance, and about 39 fF on each of SETB and RSTB. Removing the
 of all comparator nodes from the extraction (core bench) raised the frequency from 15.54 to
 16.84 MHz.
 
-Fix so far: the rows of the drawing share x positions, devices stand against the routing channel,
-the switch nets leave through Metal5, and the later comparator stages are drawn as multi-finger
-devices, which took the core bench from 14.1 to 15.5 MHz. The schematic keeps its wire loads,
-now the extracted totals of the plates and ports (A 32 fF, B 48 fF), and CT was re-centred on
-them to 50.4 um (15.96 MHz at typ on the schematic). The extraction does not yet replace the
-schematic in signoff/lasrc.toml; the comparator and drivers must first get faster.
+Fix: the rows of the drawing share x positions, devices stand against the routing channel, the
+switch nets leave through Metal5 and the later comparator stages are multi-finger devices; then
+the comparator was rebuilt with a slope lead (see "Comparator speed, current and offset") whose
+delay does not depend on how fast its inner nodes are, and its schematic carries the extraction's
+node totals as estimated wire loads. The extraction now replaces the schematic in every bench of
+signoff/lasrc.toml, CT was re-centred on it (50.4 um, 16.10 MHz at code 57 at typ), and the
+grounding switches were widened to 13 um, since the faster loop put the Ron term at 2.09% of T at
+fast_hot in the core bench. Whole-oscillator transients on the extraction take about 2.3 times as
+long as on the schematic (100 s against 43 s for the loopcell deck, run by hand side by side).
+
+## Supply sensitivity on the drawn core (open)
+
+What failed: with the extraction in place of the schematic, the supply bench at slow_cold gave
+-1.10% at 1.08 V and +0.65% at 1.32 V against +-0.75% (`signoff run signoff/lasrc.toml`,
+2026-12-24); the same circuit gave -0.63% and +0.37% on its schematic.
+
+Cause: the drawn switch drivers are slower than their schematic. In the loop at slow_cold the
+driver delay is 1.05 ns on the extraction against 0.36 ns on the schematic (loopcell bench), and
+it falls as the supply rises. The comparator's own delay is nearly flat over supply.
+
+Fix: not yet. The drivers' own rail, named by the plan as the fallback, or drivers drawn beside
+the switches with short gate wires remain.
 
 ## Bias chain and DAC rebuild
 
