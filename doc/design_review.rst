@@ -75,7 +75,7 @@ come from the second review, held after the first circuit landed.
      - Full search in the trim bench only; drift and supply predict the code from two periods and
        the DC DAC table and try one neighbour; transients start from an operating point.
      - wall time of each configuration, printed by CI
-     - Open: whole-oscillator transients on the extracted core take about 2.3 times as long as on the schematic, so the spec checks of signoff/lasrc.toml took 52 minutes in a local run (shared with a crossings run), beyond the 30-minute aim; the CI time is in the README.
+     - Open: whole-oscillator transients on the extracted core take about 2.3 times as long as on the schematic, so .ci/run took 66 minutes 18 seconds on a clean clone (signoff/lasrc.toml 3,837 s), beyond the 30-minute aim; listed as ci_time in signoff/pending.
    * - R9
      - The trim logic hangs without an oscillator, and a 16-bit count wraps on a long window.
      - High

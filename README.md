@@ -150,8 +150,11 @@ make check    # the tests, the drawn core, then signoff run on every configurati
 tests, draws the timing loop (`make layout`, which needs Magic and KLayout) and then runs
 `signoff run` on each configuration, printing the wall time of each and then the open items of
 `signoff/pending`. CI runs `.ci/run`, which installs any missing system tools first and then calls
-`make check`. In the CI run on a clean clone (8 cores, 2026-12-24) the whole of `.ci/run` took 29 minutes 42
-seconds: 1,738 s for signoff/lasrc.toml and 37 s for signoff/lasrc_loop.toml.
+`make check`. In the CI run on a clean clone (8 cores, 2026-12-24, commit 6ab30cb) the whole of
+`.ci/run` took 66 minutes 18 seconds, with 3,837 s for signoff/lasrc.toml (3,641 s of spec checks) and
+134 s for signoff/lasrc_loop.toml. This is beyond the 30-minute aim: whole-oscillator
+transients on the extracted core take about 2.3 times as long as on the schematic, and the item
+stands in signoff/pending as ci_time.
 
 ## Sign-off
 
