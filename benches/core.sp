@@ -29,9 +29,9 @@ XLOOP vdd 0 en ich vhr ibc1 ibc2 clk_out lasrc_loop
 Cload clk_out 0 50f
 XLOAD clk_n clk_out vdd 0 sg13g2_inv_1
 
-* settled start: hold released, latch reset, plate A starting its ramp
+* settled start: hold released, latch reset, plate A starting its ramp (inner nets named as
+* in the schematic; signoff names them as in the extraction where the loop is drawn)
 .ic v(xloop.xl.t)={vdd} v(xloop.xl.q)=0 v(xloop.xl.qb)={vdd} v(xloop.a)=-0.1 v(xloop.b)=0
-.ic v(xloop.xl_t)={vdd} v(xloop.xl_q)=0 v(xloop.xl_qb)={vdd}
 
 .option method=gear reltol=1e-4
 

@@ -34,8 +34,8 @@ RT4 tv4 trim4 1k
 RT5 tv5 trim5 1k
 RT6 tv6 trim6 1k
 
-* output through a replica of the loop's PA (W 8 um, L 0.13 um, bulk at VDD) into 0 V
-XPA pd 0 ich vdd sg13_lv_pmos w=8u l=0.13u ng=4
+* output through a replica of the loop's PA (W 8 um, L 0.13 um, bulk on ICH as in the loop) into 0 V
+XPA pd 0 ich ich sg13_lv_pmos w=8u l=0.13u ng=4
 VPD pd 0 0
 
 * the typical trim code as a voltage, so that the control loop below can read it

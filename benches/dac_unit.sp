@@ -23,7 +23,7 @@ RT0 tv0 trim0 1k
 RT6 tv6 trim6 1k
 
 * output through a PA replica into 0 V
-XPA pd 0 ich vdd sg13_lv_pmos w=8u l=0.13u ng=4
+XPA pd 0 ich ich sg13_lv_pmos w=8u l=0.13u ng=4
 VPD pd 0 0
 
 .control

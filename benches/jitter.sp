@@ -38,7 +38,7 @@ RT6 tv6 trim6 1k
 XL2 ibc2 ibc2 vdd vdd sg13_lv_pmos w=4u l=1u
 
 * DAC output through a replica of PA into a zero-volt sense
-XPA pd 0 ich vdd sg13_lv_pmos w=8u l=0.13u
+XPA pd 0 ich ich sg13_lv_pmos w=8u l=0.13u
 VPD pd 0 0
 * ammeter for the noise run: v(isense) in volts is the current in amps
 HSENSE isense 0 VPD 1

@@ -33,7 +33,7 @@ VT6 tv6 0 {typ_bit6*vdd}
 RT6 tv6 trim6 1k
 XL1 ibc1 ibc1 vdd vdd sg13_lv_pmos w=4u l=1u
 XL2 ibc2 ibc2 vdd vdd sg13_lv_pmos w=4u l=1u
-XPA pd 0 ich vdd sg13_lv_pmos w=8u l=0.13u ng=4
+XPA pd 0 ich ich sg13_lv_pmos w=8u l=0.13u ng=4
 VPD pd 0 0
 
 .control

@@ -50,9 +50,9 @@ XQB qlb goff plb 0 sg13_lv_nmos w=12u l=0.13u ng=4
 BLA lka 0 V=i(vpla)-i(vqla)
 BLB lkb 0 V=i(vplb)-i(vqlb)
 
-* settled start: hold released, latch reset, plate A starting its ramp
+* settled start: hold released, latch reset, plate A starting its ramp (inner nets named as
+* in the schematic; signoff names them as in the extraction where the loop is drawn)
 .ic v(xloop.xl.t)={vdd} v(xloop.xl.q)=0 v(xloop.xl.qb)={vdd} v(xloop.a)=-0.1 v(xloop.b)=0
-.ic v(xloop.xl_t)={vdd} v(xloop.xl_q)=0 v(xloop.xl_qb)={vdd}
 
 .option method=gear reltol=1e-4
 

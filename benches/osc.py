@@ -8,9 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lasrc import TYP_CODE, bench, measure  # noqa: E402
 
-SETTLE = 0.3e-6
-STOP = 1.0e-6
-START_STOP = 1.5e-6
+SETTLE = 0.2e-6
+STOP = 0.5e-6
+START_STOP = 1.2e-6
 
 
 def figures(corner):

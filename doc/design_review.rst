@@ -4,8 +4,9 @@ Design review
 The plan of lasrc was reviewed before any circuit was drawn, by reading and hand calculation
 against the specification and the locked limits. Each row below is a failing case that the review
 showed, the fix taken into the plan, the test or run that shows it closed, and its state. The states
-name the signoff run of 2026-12-24 (`signoff run signoff/lasrc.toml` on 8 cores) on the design
-   whose timing loop is the drawn core's extraction. R12 to R17
+name the signoff run of 2026-12-25 (`signoff run signoff/lasrc.toml` on 8 cores, with the fast_hot
+   osc and range points run again by `signoff sim` once a stopped transient was repeated at a smaller
+   step) on the design whose timing loop is the drawn core's extraction. R12 to R17
 come from the second review, held after the first circuit landed.
 
 .. list-table::
@@ -39,14 +40,14 @@ come from the second review, held after the first circuit landed.
      - DAC bench drives its output through a replica of PA into 0 V; DAC stack saturated with
        0.1 V to spare at slow_cold.
      - dac bench at slow_cold (margin_mv)
-     - Closed on the schematic: least margin 112 mV at slow_cold; 80 mV at the ss/bcs crossing is listed open.
+     - Closed: least margin 114 mV at slow_cold, and at least 121.6 mV at the five crossings (doc/crossings.md), with PA and PB in a well of their own on ICH.
    * - R4
      - With code 64 as the typical point, the slow corner needs code 118 or more and cannot reach
        16 MHz if the typical point sits 3% low.
      - High
      - Typical trim code 57; the osc_typ row holds the typical corner within 2% at that code.
      - trim bench (code at each corner); osc_typ
-     - Closed on the extracted core: trimmed errors within 0.22% at every corner (codes 10, 55 and 105); 16.10 MHz at code 57.
+     - Closed on the extracted core: trimmed errors within 0.10% at every corner (codes 12, 57 and 107); 16.01 MHz at code 57.
    * - R5
      - The NAND latch's outputs overlap by 30 to 40 ps, so both grounding switches short CT and
        lose about 16% of VHR at each flip.
@@ -59,7 +60,7 @@ come from the second review, held after the first circuit landed.
      - Medium
      - Supply budget written with signs; a separate rail for the switch drivers as fallback.
      - supply row; loopcell bench (inj_mv)
-     - Open: -1.10% at 1.08 V at slow_cold on the extracted core (the schematic gave -0.63%); the drawn switch drivers are slower and fall with supply (doc/failures.md).
+     - Open: -1.02% at 1.08 V at slow_cold on the extracted core (the schematic gave -0.63%) after four recorded attempts; the latch and drivers give about half of it, and their regulated rail is not built (doc/failures.md).
    * - R7
      - The model's equation had no injection, leakage, measured Ron or driver delay, which are
        several percent of T at fast_hot.
@@ -73,7 +74,8 @@ come from the second review, held after the first circuit landed.
        corner, far beyond the CI time.
      - Medium
      - Full search in the trim bench only; drift and supply predict the code from two periods and
-       the DC DAC table and try one neighbour; transients start from an operating point.
+       the DAC's unit count and try one neighbour; transients start from an operating point and
+       last 0.5 us.
      - wall time of each configuration, printed by CI
      - Open: whole-oscillator transients on the extracted core take about 2.3 times as long as on the schematic, so .ci/run took 66 minutes 18 seconds on a clean clone (signoff/lasrc.toml 3,837 s), beyond the 30-minute aim; listed as ci_time in signoff/pending.
    * - R9
@@ -89,7 +91,7 @@ come from the second review, held after the first circuit landed.
      - DAC biased from its own master, off VG; loop gain by Tian's double injection at VG, checked
        by a step.
      - loop bench (pm_deg, overshoot_pct)
-     - Closed on the schematic: 64 to 76 degrees.
+     - Closed on the schematic: 56.7 to 69.7 degrees at the corners and at least 47.7 at the crossings.
    * - R11
      - A latch planted without its enable still starts within 1 us, so the start-up row would not
        catch it.
@@ -114,31 +116,31 @@ come from the second review, held after the first circuit landed.
      - The PA replica sits in the DAC master's branch instead, so the DAC master's cascode drain
        sits beside it; the master branch of the V-to-I loop keeps master and cascode only.
      - dac bench at slow_cold (margin_mv); osc_corners
-     - Closed with R3. The replica runs in triode, so the master cascode drain sits near VBD (0.78 V at typ), not at ICH (0.57 V); both sides are cascoded.
+     - Closed with R3. The replica runs in triode, so the master cascode drain sits near VBD (0.79 V at typ), not at ICH (0.50 V); both sides are cascoded.
    * - R12
      - The comparator offset (12.7 mV sigma) spreads the untrimmed frequency 6.6 to 8.4%, beyond the trim reach.
      - High
      - Offset sigma at most 1.4 mV; untrimmed sigma/mean at most 1.5%.
      - cmp_offset and osc_spread rows (20 seeds at typ)
-     - Closed on the extracted core: comparator offset 1.16 mV sigma and untrimmed spread 0.68% over 20 seeds at typ, with a slope lead that keeps the delay within 0.8 ns (doc/failures.md).
+     - Closed on the extracted core: comparator offset 1.16 mV sigma and untrimmed spread 1.26% over 20 seeds at typ (0.68% on the draw of the run before, whose devices were numbered otherwise), with a slope lead that keeps the delay within 0.8 ns (doc/failures.md).
    * - R13
      - The bias chain that copies Iref into ICH adds about 1.7% of ICH sigma.
      - High
      - Larger NMOS mirror devices at longer L; master and base as wide-fingered devices.
      - bias_chain_sigma row (dac bench, 20 seeds, DC)
-     - Closed on the schematic: 0.71% of ICH.
+     - Closed on the schematic: 0.74% of ICH.
    * - R14
      - The reach spare was taken from unit ratios, while the fixed delays compress the reach.
      - High
      - Spares from measured periods at codes 0 and 127 at the trim point, at least 5% each side.
      - trim_spare_low and trim_spare_high rows (trim bench)
-     - Open: 4.90% below at fast_hot, 6.39% above at slow_cold on the extracted core; re-centring by one or two codes is not run yet.
+     - Closed on the extracted core: 5.82% below at fast_hot and 5.77% above at slow_cold, with CT at 50.6 um.
    * - R15
      - The bottom-plate estimate (440 fF) is ten times the kit's figure.
      - High
      - Plate loads from the kit's figures, then from the drawn core's extraction; CT re-centred.
      - osc_typ and duty on the extracted netlist
-     - Closed: the extracted core replaces the schematic in every bench; CT re-centred on it to 16.10 MHz at code 57, duty 50.98 to 51.60%.
+     - Closed: the extracted core replaces the schematic in every bench; CT re-centred on it to 16.01 MHz at code 57, duty 50.97 to 51.59%.
    * - R16
      - The model's equation counts the comparator delay twice and Ron once.
      - High

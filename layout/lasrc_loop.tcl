@@ -642,11 +642,15 @@ block_start side cmp 0 0 {
     {NA Y T2 F1 Q} {PA TA F2 OUT} {ICH D1 H1 ENB} {EN D2 T3 H2} {T1 E1 PP} {A E2}
     VHR IB VDD
 }
-tie p
 
-# switches beside the plate, bias standby
+# switches beside the plate, the steering switch in a well of its own on ICH
+# with its tie, then the VDD well with its tie and the bias standby
 dev XNA A NA VSS
+well ICH
 dev XPA A PA ICH
+tie p
+well VDD
+tie p
 dev XSP1 IB EN VDD
 align
 set up_nets {NA PA ICH EN IB}

@@ -7,7 +7,8 @@ UNIT_W, UNIT_L = 4.0, 12.0
 # base and master fingers, at the unit's density
 FINGER_W, FINGER_L = 2.0, 4.0
 BASE_UNITS = 180
-# steering switches, um of width per unit: about 5 mV across a switch at slow_cold
+# steering switches, um of width per unit: 15 to 20 mV across a switch at slow_cold, whose
+# gate drive is the ICH node, one PA Vsg over the plate (the cascodes keep the margin)
 SWITCH_W_PER_UNIT = 0.5
 BASE_SWITCH_W = 64.0
 
@@ -74,8 +75,9 @@ def main(path):
         add(f"XB{bit}P off{bit} on{bit} VDD VDD sg13_lv_pmos w=0.5u l=0.13u")
         add(f"XB{bit}N off{bit} on{bit} VSS VSS sg13_lv_nmos w=0.3u l=0.13u")
     add("")
-    add("* dump, a PA replica to VSS: a dumped bit's cascode stays saturated")
-    add("XDP VSS VSS dump VDD sg13_lv_pmos w=4u l=0.13u")
+    add("* dump, a PA replica to VSS, its bulk on its source as the loop's PA: a dumped bit's")
+    add("* cascode stays saturated and sees the drain voltage of a steered one")
+    add("XDP VSS VSS dump dump sg13_lv_pmos w=4u l=0.13u")
     add("")
     add("* power-down: output, dump and every branch node to VSS")
     add("XQI ICH enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u")

@@ -210,8 +210,9 @@ XA6N on6 TRIM6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XB6P off6 on6 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XB6N off6 on6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* dump, a PA replica to VSS: a dumped bit's cascode stays saturated
-XDP VSS VSS dump VDD sg13_lv_pmos w=4u l=0.13u
+* dump, a PA replica to VSS, its bulk on its source as the loop's PA: a dumped bit's
+* cascode stays saturated and sees the drain voltage of a steered one
+XDP VSS VSS dump dump sg13_lv_pmos w=4u l=0.13u
 
 * power-down: output, dump and every branch node to VSS
 XQI ICH enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u

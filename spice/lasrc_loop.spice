@@ -3,7 +3,7 @@
 .subckt lasrc_loop VDD VSS EN ICH VHR IBC1 IBC2 CLK_OUT
 
 * timing capacitor, bottom plate (MINUS) on B
-XCT A B cap_cmim w=50.4u l=50.4u ; 3.80 pF: 16.0 MHz at 27.5 uA (code 57) on the extracted core
+XCT A B cap_cmim w=50.6u l=50.6u ; 3.83 pF: the fast corner trims near code 12 and the slow near 107, 5% of reach spare each side (extracted core)
 
 * grounding switches
 * Ron*W is 0.70 kOhm*um (typ) to 0.85 (slow_cold) and the off leakage 6.8 nA/um at
@@ -12,9 +12,11 @@ XCT A B cap_cmim w=50.4u l=50.4u ; 3.80 pF: 16.0 MHz at 27.5 uA (code 57) on the
 XNA A NA VSS VSS sg13_lv_nmos w=13u l=0.13u ng=4 ; product rule, see above
 XNB B NB VSS VSS sg13_lv_nmos w=13u l=0.13u ng=4 ; product rule, see above
 
-* steering switches, common gate
-XPA A PA ICH VDD sg13_lv_pmos w=8u l=0.13u ng=4 ; the DAC's assumed size, Vsg 0.45 to 0.7 V over corners
-XPB B PB ICH VDD sg13_lv_pmos w=8u l=0.13u ng=4 ; the DAC's assumed size, Vsg 0.45 to 0.7 V over corners
+* steering switches, common gate, in a well of their own tied to ICH: without the body
+* effect of a VDD well the ICH node sits 50 mV lower at ss and 100 mV at ff, which the DAC's
+* cascodes keep as saturation margin at 1.08 V (the well adds its capacitance to ICH only)
+XPA A PA ICH ICH sg13_lv_pmos w=8u l=0.13u ng=4 ; the DAC's assumed size, Vsg 0.4 to 0.6 V over corners
+XPB B PB ICH ICH sg13_lv_pmos w=8u l=0.13u ng=4 ; the DAC's assumed size, Vsg 0.4 to 0.6 V over corners
 
 * comparators, output falls as the plate passes VHR
 XCA VDD VSS VHR A IBC1 SETB lasrc_cmp

@@ -6,11 +6,14 @@
 XIEP enb EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XIEN enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* master, 20 uA; L 4 um and 3 um fingers, shared by every copy of VG.
-* W/L 3 puts it in strong inversion (gm/Id about 4.7): its threshold error reaches ICH
-* through the DAC copy, and in strong inversion that error falls as 1/L. The gate
-* area stays near the first cut's, so the op-amp output keeps its load.
-XMP ma VG VDD VDD sg13_lv_pmos w=12u l=4u ng=4
+* master, 20 uA; L 3 um and 3 um fingers, shared by every copy of VG.
+* W/L 6 keeps it in strong inversion (gm/Id about 7): its threshold error reaches ICH
+* through the DAC copy, and in strong inversion that error falls as 1/L. At W/L 3 its
+* Vdsat (0.32 V at ss) left it and its copies 2 to 5 mV of margin at 1.08 V, where the
+* copy ratio fell 0.10%; at W/L 6 (Vdsat 0.24 V) they keep about 80 mV. The gate area of
+* the VG family stays within 12% of W/L 3 at L 4: twice the area took the loop's phase
+* margin at fast_hot from 64 to 43 degrees.
+XMP ma VG VDD VDD sg13_lv_pmos w=18u l=3u ng=6
 * cascode gate at the 0.2 V tap of R1, so no bias branch and no start-up state
 XMC VFB vc ma ma sg13_lv_pmos w=10u l=0.5u ng=2
 
@@ -25,14 +28,14 @@ CWVG VG VSS 20f
 CWHR VHR VSS 100f
 
 * copy to the NMOS reference, 10 uA
-XPN an VG VDD VDD sg13_lv_pmos w=6u l=4u ng=2
+XPN an VG VDD VDD sg13_lv_pmos w=9u l=3u ng=3
 XPNC vn vc an an sg13_lv_pmos w=5u l=0.5u
 * copy to the DAC's own NMOS reference, 10 uA; it sets ICH, so it has the
 * master's finger
-XPM am VG VDD VDD sg13_lv_pmos w=6u l=4u ng=2
+XPM am VG VDD VDD sg13_lv_pmos w=9u l=3u ng=3
 XPMC vnd vc am am sg13_lv_pmos w=5u l=0.5u
 * copy for the low NMOS cascode bias, 2.5 uA
-XPV av VG VDD VDD sg13_lv_pmos w=1.5u l=4u
+XPV av VG VDD VDD sg13_lv_pmos w=2.25u l=3u
 XPVC vncl vc av av sg13_lv_pmos w=1.25u l=0.5u
 
 * NMOS reference, a plain diode of two 5 uA units
@@ -63,10 +66,10 @@ XM1 xm VBD VDD VDD sg13_lv_pmos w=228u l=4u ng=114
 * same density as the DAC cascodes
 XM1C ym VBDC xm VDD sg13_lv_pmos w=342u l=0.5u ng=38
 * PA replica at 20/27 of the loop's PA width. Its drain is VBD, so it runs in triode and the
-* cascode drain sits near VBD (0.78 V at typ), not at ICH (0.57 V); both the master and the
+* cascode drain sits near VBD (0.79 V at typ), not at ICH (0.50 V); both the master and the
 * units are cascoded, so the difference moves ICH little. The master branch has no room for
 * it at slow_cold (VFB + Vsg(PA) > VDD).
-XPAR VBD VSS ym VDD sg13_lv_pmos w=6u l=0.13u
+XPAR VBD VSS ym ym sg13_lv_pmos w=6u l=0.13u ; bulk on its source, as the loop's PA
 XDMC VBD vncl dm VSS sg13_lv_nmos w=32u l=0.5u ng=8
 XDM dm vnd VSS VSS sg13_lv_nmos w=16u l=16u ng=2
 
@@ -90,7 +93,7 @@ XBSC bs vncb bsc VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=17
 XBS bsc vnb VSS VSS sg13_lv_nmos w=4u l=2u m=17
 * the boost sink has gate lines of its own: when it lets go its channel charge would
 * otherwise kick vnd and vncl, and with them the DAC master sink
-XPB ab VG VDD VDD sg13_lv_pmos w=3u l=4u
+XPB ab VG VDD VDD sg13_lv_pmos w=4.5u l=3u ; a quarter of the master's W/L, 5 uA
 XPBC vncb vc ab ab sg13_lv_pmos w=2.5u l=0.5u
 XNB2 vncb vncb vnb VSS sg13_lv_nmos w=4u l=0.5u ng=2
 XNB1 vnb vnb VSS VSS sg13_lv_nmos w=4u l=2u

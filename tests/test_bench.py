@@ -28,3 +28,52 @@ def test_missing_netlist_fails(tmp_path):
     except FileNotFoundError:
         return
     raise AssertionError("a missing netlist gave a start state")
+
+
+class FakeCorner:
+    def __init__(self, folder):
+        self.folder = folder
+        self.netlist = folder / "loop.spice"
+        self.netlist.write_text(".subckt lasrc_loop A B\n.ends\n")
+
+
+def fake_run(errors, steps_seen):
+    """A stand-in for spice.run that raises the given errors in turn, then writes a clock."""
+    def run(corner, name, body, temp=None):
+        steps_seen.append([line.split()[1] for line in body.splitlines() if line.startswith("tran ")][0])
+        if errors:
+            raise bench.spice.SimulationError(errors.pop(0))
+        for file in ("clk_out.txt", "supply.txt"):
+            (corner.folder / file).write_text("0 0\n1e-9 1.2\n2e-9 0\n")
+    return run
+
+
+def test_a_stopped_step_is_run_again_smaller(tmp_path, monkeypatch):
+    steps = []
+    monkeypatch.setattr(bench.spice, "run", fake_run(["doAnalyses: TRAN:  Timestep too small; time = 5e-08"], steps))
+    waves = bench.run_clock(FakeCorner(tmp_path), "osc_run", 57, 1.2, 5e-7)
+    assert steps == ["0.5n", "0.25n"]
+    assert "clk_out.txt" in waves
+
+
+def test_other_errors_are_not_run_again(tmp_path, monkeypatch):
+    steps = []
+    monkeypatch.setattr(bench.spice, "run", fake_run(["no such vector v(clk_out)"], steps))
+    try:
+        bench.run_clock(FakeCorner(tmp_path), "osc_run", 57, 1.2, 5e-7)
+    except bench.spice.SimulationError:
+        assert steps == ["0.5n"]
+        return
+    raise AssertionError("an ngspice error gave a clock")
+
+
+def test_a_step_that_stops_twice_fails(tmp_path, monkeypatch):
+    steps = []
+    stop = "Timestep too small; time = 5e-08"
+    monkeypatch.setattr(bench.spice, "run", fake_run([stop, stop], steps))
+    try:
+        bench.run_clock(FakeCorner(tmp_path), "osc_run", 57, 1.2, 5e-7)
+    except bench.spice.SimulationError:
+        assert steps == ["0.5n", "0.25n"]
+        return
+    raise AssertionError("two stopped runs gave a clock")

@@ -36,8 +36,9 @@ build/layout/lasrc_loop.gds). The script places and wires every device by hand a
 device sizes and CT's side from the three netlists. CT is one cap_cmim with its bottom plate on B,
 the switches sit beside the plates with plate wires of equal length, and each comparator's input
 pair, lead pair and second-stage pair are drawn as interdigitated ABBA halves with dummies, over
-their rppd loads interleaved segment by segment. The drawn core is 24,117 um2 (from signoff's LVS
-of the drawn core, 2026-12-24).
+their rppd loads interleaved segment by segment; the steering switches PA and PB sit in a well of
+their own tied to ICH. The drawn core is 24,741 um2 (from signoff's LVS of the drawn core,
+2026-12-25).
 
 ![The drawn timing loop](doc/lasrc_loop_layout.png)
 
@@ -49,11 +50,11 @@ The picture is made by `make layout-png` (layout/lasrc_loop_png.py).
 |---|---|---|
 | VREF, Iref | 0.40 V, 20 uA | bench reference through 1 kOhm, R1 + R2 = 20 kOhm of rppd |
 | VHR | 0.100 V | R2 = 5 kOhm, one of four equal rppd segments |
-| CT | 3.80 pF, one cap_cmim 50.4 um square | centres the typical corner at the typical trim code on the drawn core's extraction (16.10 MHz) |
+| CT | 3.83 pF, one cap_cmim 50.6 um square | on the drawn core's extraction, the fast corner trims to code 12 and the slow to code 107, with at least 5% of reach beyond each (16.02 MHz at the typical trim code at typ) |
 | DAC unit | W 4 um, L 12 um, about 114 nA | one instance a unit; unit sigma(I)/I 0.64% over 20 seeds |
 | ICH | (180 + code) units; 27.5 uA at code 57 (ICH/Iref 1.376 at typ, dac bench) | base of 180 units (W2/L4 fingers) and bits of 1 to 64; the DAC master has its own NMOS reference of W8/L16 |
 | NA, NB | W 13 um, L 0.13 um | Ron term at most 2% of T, off leakage at most 0.5% of ICH |
-| PA, PB | W 8 um, L 0.13 um, bulk at VDD | common-gate steering, modest Vsg for the DAC's headroom |
+| PA, PB | W 8 um, L 0.13 um, in a well of their own tied to ICH | common-gate steering; without body effect the ICH node sits 50 to 100 mV lower, which the DAC's cascodes keep as headroom at 1.08 V |
 | comparators | resistor-loaded PMOS pair of 24 um2 a side and its twin as a slope lead, 20 uA each; about 110 uA in all from 10 uA of IBC | offset sigma at most 1.4 mV, delay at most 0.8 ns on the plate ramp |
 | start-up hold | 0.52 us rppd and cap_cmim timer | releases after the bias has settled |
 
@@ -204,21 +205,23 @@ slow oscillator.
 | osc | command, benches/osc.py | frequency and duty at the typical trim code from an operating point, first full-swing edge after EN, NA/NB non-overlap, saturation margin of the DAC's base stack while running |
 | range | command, benches/range.py | frequency at codes 0 and 127 against the typical trim code |
 | trim | command, benches/trim.py | successive approximation on measured frequencies from bit 6 down, then the nearer of the found code and the next; trimmed error and supply current |
-| drift | command, benches/drift.py | trimmed at 27 C by prediction from two periods and the DC DAC table, measured at -40 and 85 C |
+| drift | command, benches/drift.py | trimmed at 27 C by prediction from two periods and the DAC's unit count, checked against the next code, measured at -40 and 85 C |
 | supply | command, benches/supply.py | trimmed at 1.2 V the same way, measured at 1.08 and 1.32 V |
 | dac | deck, benches/dac.sp | all 128 codes at DC through a replica of PA into 0 V; python3 -m lasrc.dac turns the table into steps and DNL |
 | dac_unit | deck, benches/dac_unit.sp | one unit's current, for its 20-seed spread |
 | loop | deck, benches/loop.sp | phase margin of the op-amp and V-to-I loop, and a step response |
 | loopcell | deck, benches/loopcell.sp | leakage, Ron term, injection and delays of the timing loop |
 | jitter | deck, benches/jitter.sp | period jitter, an estimate from .noise |
-| cmp | deck, benches/cmp.sp | one comparator on a slow ramp and a 6.7 mV/ns ramp, loaded by one NOR gate (lighter than SETB's real load): trip level (its 20-seed sigma is the offset), gain, delay, current |
+| cmp | deck, benches/cmp.sp | one comparator, biased by a cascoded sink as in lasrc_vi, on a slow ramp and on the plate's 7.5 mV/ns ramp from -VHR, loaded by the gates that SETB drives and 40 fF of wire: trip level (its 20-seed sigma is the offset), gain, delay, current |
 | core | deck, benches/core.sp (signoff/lasrc_loop.toml) | the drawn timing loop alone, extracted, with kit-mirror bias: Ron term |
 | rules | command, python3 -m lasrc.rules (signoff/lasrc_loop.toml) | on the drawn GDS, the largest distance from an N+ area outside a well to a substrate tie (the kit's LU.b, at most 20 um) and the spacing faults beside wide lines on Metal1 to Metal5 and TopMetal2 |
 
-Every whole-oscillator run starts from an operating point with the latch in a defined state,
-except the start-up run, which starts from rest with EN rising at 100 ns; none lasts more than
-1.5 us. The trim bench runs up to 8 of them for its full search, every other bench point at most
-5, since drift and supply predict the trimmed code instead of searching.
+Every whole-oscillator run starts from an operating point with the latch in a defined state and
+lasts 0.5 us, the cycles from 0.2 us on measured; the start-up run starts from rest with EN rising
+at 100 ns and lasts 1.2 us. The trim bench runs up to 8 of them for its full search and 2 more for
+the reach at codes 0 and 127; a drift or supply point runs 5 (two probes, the predicted code and
+its neighbour, and the measurement), since drift and supply predict the trimmed code instead of
+searching.
 
 The command benches share the Python package `lasrc` (measurements of frequency, duty, jitter,
 first edge, non-overlap and DAC linearity; the trim search), which has its own tests in tests/.

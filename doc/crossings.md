@@ -11,12 +11,15 @@ make crossings
 
 which runs `signoff sim crossings/lasrc.toml loop dac cmp loopcell osc` at the five crossings with
 no mismatch samples (`--samples 0`), into build/crossings/. The run recorded here was made on
-2026-12-24 from the design at commit 8d00231: the comparator with its slope lead, and the drawn
-core's extracted netlist in place of the timing loop's schematic (the crossings configuration
-includes signoff/lasrc.toml, so every bench that holds lasrc_loop simulates the extraction; the
-cmp deck simulates the comparator's schematic with its estimated wire loads). An earlier run, on
-the first-cut comparator and the loop's schematic, missed the comparator's gain (332 at
-ff_hot_low) and delay and the plate leakage at ff_wcs (0.506%); those cases now pass.
+2026-12-25 from the design whose steering switches sit in a well of their own on ICH and whose
+V-to-I master and copies are at W/L 6, with CT at 50.6 um; the drawn core's extracted netlist stands
+in place of the timing loop's schematic (the crossings configuration includes signoff/lasrc.toml,
+so every bench that holds lasrc_loop simulates the extraction; the cmp deck simulates the
+comparator's schematic with its estimated wire loads). The run before it, on 2026-12-24 with the
+steering switches in the VDD well, left the DAC stack margin at 97 mV (ss_cold_low) and 80 mV
+(ss_bcs); an earlier run still, on the first-cut comparator and the loop's schematic, missed the
+comparator's gain (332 at ff_hot_low) and delay and the plate leakage at ff_wcs (0.506%). Those
+cases now pass.
 
 | crossing | process | supply | temperature | passives |
 |---|---|---|---|---|
@@ -33,19 +36,20 @@ repeated here; the frequencies show where the trim has to take each crossing.
 
 | figure (row, limit) | ss_cold_low | ff_hot_low | ff_cold_high | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| oscillator at code 57, MHz (osc_corners, 12 to 21) | 15.87 | 19.97 | 19.58 | 18.64 | 14.25 |
-| duty, % (47 to 53) | 51.85 | 51.42 | 50.92 | 52.17 | 50.72 |
-| first full-swing edge, ns (at most 1000) | 429 | 495 | 446 | 355 | 793 |
-| NA/NB gap, ps (at least 0) | 489 | 302 | 184 | 490 | 194 |
-| DAC smallest step, LSB (at least 0) | 0.9996 | 0.994 | 0.999 | 0.999 | 0.992 |
-| DAC largest DNL, LSB (at most 0.5) | 0.0004 | 0.028 | 0.001 | 0.001 | 0.038 |
-| DAC largest step, % (at most 0.6) | 0.540 | 0.524 | 0.527 | 0.542 | 0.524 |
-| DAC stack margin, mV (dac_headroom, at least 100) | **97.3** | 124 | 127 | **80.1** | 151 |
-| loop phase margin, deg (at least 45) | 70.4 | 56.7 | 66.8 | 64.6 | 75.5 |
-| loop step overshoot, % | 0.33 | 9.2 | 0 | 2.7 | 0 |
-| plate leakage, % of ICH (plate_leakage, at most 0.5) | 0.003 | 0.24 | 0.010 | 0.003 | 0.30 |
-| Ron term, % of T (ron_term, at most 2) | 1.44 | 1.93 | 1.12 | 1.53 | 1.30 |
-| comparator delay in the loop, ns | 0.94 | -0.05 | 0.66 | 1.23 | -0.77 |
+| oscillator at code 57, MHz (osc_corners, 12 to 21) | 15.78 | 19.88 | 19.47 | 18.55 | 14.15 |
+| duty, % (47 to 53) | 51.83 | 51.42 | 50.91 | 52.15 | 50.71 |
+| first full-swing edge, ns (at most 1000) | 428 | 495 | 446 | 354 | 793 |
+| NA/NB gap, ps (at least 0) | 488 | 301 | 184 | 489 | 194 |
+| DAC smallest step, LSB (at least 0) | 0.9994 | 0.995 | 0.999 | 0.9998 | 0.993 |
+| DAC largest DNL, LSB (at most 0.5) | 0.0006 | 0.026 | 0.001 | 0.0006 | 0.037 |
+| DAC largest step, % (at most 0.6) | 0.543 | 0.525 | 0.527 | 0.542 | 0.525 |
+| DAC stack margin while running, mV (osc bench) | 121.7 | 169 | 127 | 125.9 | 151 |
+| DAC stack margin at DC through a PA replica, mV (dac_headroom, at least 100) | 122.0 | 169 | 127 | 121.6 | 151 |
+| loop phase margin, deg (at least 45) | 64.5 | 47.7 | 54.5 | 58.0 | 68.9 |
+| loop step overshoot, % | 1.3 | 17.4 | 9.6 | 6.4 | 0 |
+| plate leakage, % of ICH (plate_leakage, at most 0.5) | 0.003 | 0.24 | 0.009 | 0.003 | 0.30 |
+| Ron term, % of T (ron_term, at most 2) | 1.44 | 1.93 | 1.12 | 1.53 | 1.29 |
+| comparator delay in the loop, ns | 0.94 | -0.05 | 0.66 | 1.23 | -0.74 |
 | driver delay in the loop, ns | 1.05 | 0.67 | 0.43 | 1.05 | 0.47 |
 | comparator gain (comparator_gain, at least 400) | 7,535 | 6,860 | 13,348 | 6,687 | 11,162 |
 | comparator delay, cmp deck, ns (comparator_delay, at most 0.8) | 0.11 | -0.08 | 0.28 | 0.67 | -2.61 |
@@ -55,9 +59,11 @@ rppd and a cap_cmim, is largest with the slow passives (ff_wcs) and smallest wit
 
 ## What failed
 
-- The DAC stack margin falls to 97 mV at ss_cold_low and 80 mV at ss_bcs. The fast passives
-  raise Iref and with it ICH to 30.8 uA, while the slow transistors need the most Vdsat; the stack
-  stays saturated, but with less than the 100 mV that dac_headroom asks. This is listed in
-  signoff/pending as crossing_dac_headroom.
+Nothing in this run: the oscillator started and ran at every crossing, and every figure meets
+its row. The thinnest are the loop's phase margin at ff_hot_low (47.7 degrees against 45, 56.7
+before the V-to-I master went to W/L 6) and the Ron term there (1.93% against 2%).
 
-Nothing stopped working: the oscillator started and ran at every crossing.
+The DAC stack margin of the run before (97 mV at ss_cold_low, 80 mV at ss_bcs) is closed by the
+steering switches' own well: PA's Vsg no longer carries the body effect of a VDD well, so the
+ICH node, and with it the cascode's drain, sits about 50 mV lower at ss (doc/failures.md, "DAC
+stack margin at the crossings").

@@ -170,7 +170,7 @@ edge; the same decks ran through with the trapezoidal rule, and also with half t
 Fix: the whole-oscillator decks of the command benches use the trapezoidal rule
 (lasrc/bench.py). The bench supply also got 100 pF of decoupling beside the macro, as on a chip.
 
-## Supply sensitivity of the timing loop (open)
+## Supply sensitivity of the timing loop (closed on the schematic; see the drawn core)
 
 What failed: in the first full `signoff run`, the frequency at the trimmed code moved -1.10% at
 1.08 V and +0.80% at 1.32 V at slow_cold, and -0.77% and +0.57% at typ, against +-0.75%.
@@ -199,7 +199,7 @@ set up, sent the first operating point down a path that failed at slow_cold only
 Fix: the options were taken out, and the deck now takes the loop's CT (3.67 pF; it still held the
 earlier 4.0 pF); the CI run then gave 57 ps at typ, 50 ps at slow_cold and 65 ps at fast_hot.
 
-## Supply sensitivity, third attempt (open)
+## Supply sensitivity, third attempt (closed on the schematic; see the drawn core)
 
 What failed: with the comparator and drivers unchanged, the supply bench at slow_cold still gave
 -0.757% at 1.08 V and +0.517% at 1.32 V against +-0.75% (`signoff sim signoff/lasrc.toml supply
@@ -212,8 +212,9 @@ supply at slow_cold (loopcell bench), which took the supply row from -0.82% to -
 left is the driver delay, which falls from 0.81 to 0.52 ns, and the comparator delay, which falls
 by 92 ps, over 1.08 to 1.32 V at slow_cold; the Ron term moves the other way (1.40 to 0.98% of T).
 
-Fix: not yet. The third attempt is recorded here; the row stands in signoff/pending with its best
-figure. A faster, flatter switch driver or the drivers' own rail remain.
+Fix: not yet at that point; the third attempt was recorded here. The slope-lead comparator then
+met the row on the schematic (-0.63% at slow_cold); the drawn core's extraction lost it again, see
+"Supply sensitivity on the drawn core".
 
 ## Drawn core slower than its schematic
 
@@ -245,12 +246,110 @@ What failed: with the extraction in place of the schematic, the supply bench at 
 -1.10% at 1.08 V and +0.65% at 1.32 V against +-0.75% (`signoff run signoff/lasrc.toml`,
 2026-12-24); the same circuit gave -0.63% and +0.37% on its schematic.
 
-Cause: the drawn switch drivers are slower than their schematic. In the loop at slow_cold the
-driver delay is 1.05 ns on the extraction against 0.36 ns on the schematic (loopcell bench), and
-it falls as the supply rises. The comparator's own delay is nearly flat over supply.
+Cause, first reading: the drawn switch drivers are slower than their schematic. In the loop at
+slow_cold (1.08 V, -40 C) the driver delay is 1.05 ns on the extraction, and it is 0.79 ns at
+1.2 V and 0.63 ns at 1.32 V (loopcell bench, `signoff sim ... loopcell --corner slow_cold --at
+vdd=1.08,1.2,1.32`).
 
-Fix: not yet. The drivers' own rail, named by the plan as the fallback, or drivers drawn beside
-the switches with short gate wires remain.
+Cause, taken apart (hand runs of the loopcell deck on the extraction at ss, 27 C, code 57, the
+frequency at 1.08 V against 1.2 V, with one group of blocks at a time fed from a fixed 1.2 V):
+- all blocks on VDD: -0.93%;
+- op-amp, V-to-I and DAC on the fixed rail: -0.74%. ICH falls 0.23% at 1.08 V because the
+  V-to-I's master and its copy to the DAC reference (XMP, XPM: Vdsat 0.32 V) keep 2 to 5 mV of
+  saturation margin there, and the DAC master sink's copy ratio moves 0.08% (DC runs by hand);
+- latch and switch drivers on the fixed rail: -0.48%. The path from a comparator's output to the
+  switch that ends the charging of a plate is two gates for NB and PB but five for PA and NA
+  (through the sense inverters and three- and four-high stacks), and it grows by 0.3 ns per half
+  period at 1.08 V;
+- the rest, about 0.3 points, is the comparators (their output falls 41 ps later per half period)
+  and the plate capacitance seen by the ramp (+0.15%).
+
+Attempts on the drawn core (hand runs of the loopcell deck at slow_cold, 1.08 V against 1.2 V,
+with device widths scaled in the extracted netlist, not redrawn):
+1. the four switch drivers twice as wide: -1.02% against -1.06% as drawn;
+2. the drivers and their stacks twice as wide: -0.90% (+0.58% at 1.32 V); NB falls 60 ps sooner
+   but SETB, which now drives twice the gate, 15 ps later;
+3. the steering switches PA and PB (and the DAC master's PA replica) twice as wide, to lower the
+   ICH node: -0.89% against -0.93% as drawn at ss, 27 C; the headroom that ICH loses is in the V-to-I
+   copies, not under the switches.
+
+4. taken into the design: the V-to-I master and its copies at W/L 6 (Vdsat 0.24 V, about 80 mV
+   of margin at 1.08 V; ICH then falls 0.15% from 1.2 V instead of 0.23%, DC runs by hand at
+   ss, 27 C), and the steering switches in a well of their own on ICH (see "DAC stack margin at
+   the crossings"): -1.04% at 1.08 V and +0.65% at 1.32 V at slow_cold with the master at
+   W24/L4, and -1.02% and +0.66% at W18/L3 (`signoff run signoff/lasrc.toml`, 2026-12-25; see
+   "Loop phase margin with the wider V-to-I master").
+
+Fix: not found. No width change reaches the row: about half of the movement is the latch and
+drivers, whose delay follows the supply whatever their size, and the rest is shared by the bias
+chain and the comparators. What remains is the plan's fallback, a regulated rail for the latch
+and switch drivers (0.45 points on the reading above). A rail below 1.08 V less its dropout
+(about 0.95 V) would also take the switches' gate drive down and the Ron term at fast_hot to
+about 2.4% of T, so the grounding switches would have to widen or their last drivers stay on VDD
+behind level shifters. The row stays in signoff/pending with its best figure, -1.02%.
+
+## Loop phase margin with the wider V-to-I master
+
+What failed: with the V-to-I master and its copies at W/L 6 by doubling W (W24/L4), the loop
+bench gave 42.9 degrees of phase margin at fast_hot against at least 45 (`signoff run
+signoff/lasrc.toml`, 2026-12-25).
+
+Cause: twice the gate area on VG, the op-amp's output, halves its second pole.
+
+Fix: W/L 6 at L 3 um (W18/L3 for the master), which keeps the gate area within 12% of the
+W12/L4 that the loop was set for: 56.7 degrees at fast_hot, 64.4 at typ and 69.7 at slow_cold
+(`signoff sim signoff/lasrc.toml loop`). The boost sink's copy of VG (XPB) follows the master to
+W/L 1.5, a quarter, so the boost current keeps its ratio.
+
+## Reach below the trimmed code at fast_hot
+
+What failed: the fast corner trimmed to code 10 and kept 4.90% of reach below it, against 5%,
+on the extracted core (`signoff run signoff/lasrc.toml`, 2026-12-24); the slow corner kept 6.39%
+above code 105.
+
+Cause: CT (50.4 um) centred the typical corner at 16.10 MHz, 0.6% high, so every corner trimmed
+about two codes low.
+
+Fix: CT 50.6 um: the fast corner trims to code 12 with 5.84% below, the slow corner to code 107
+with 5.77% above, and the typical corner runs at 16.02 MHz at code 57 (`signoff run
+signoff/lasrc.toml`, 2026-12-25).
+
+## DAC stack margin at the crossings
+
+What failed: the DAC's base stack kept 80 mV of saturation margin at ss with bcs passives (1.08 V,
+-40 C) and 97 mV at ss, 1.08 V, -40 C with typical passives, against the 100 mV that dac_headroom
+asks (`make crossings`, 2026-12-24).
+
+Cause: the stack's cascode took the whole of the supply's drop to 1.08 V, below an ICH node that
+sat one Vsg of PA (0.65 V at ss) over the plate, with PA's body effect from its VDD well in that
+Vsg. Moving the cascode bias to share the loss cannot help: the unit's margin at slow_cold (115 mV)
+is then the limit, and the two margins add to 219 mV at ss with bcs passives (DC runs by hand).
+
+Fix: PA and PB in a well of their own tied to ICH, drawn by the layout script beside the VDD well,
+and the two PA replicas (the DAC master's and the dump's) with their bulks on their sources: the
+ICH node sits 52 mV lower at ss and 100 mV lower at ff, and the cascode's DC margin at ss with bcs
+passives rose from 88 to 129 mV. The DAC's own steering switches, whose gate drive is the ICH
+node, now drop 16 to 21 mV instead of 7; the margin counts them.
+
+## Whole-oscillator transients and CI time
+
+What failed: .ci/run took 66 minutes 18 seconds on a clean clone on 8 cores (2026-12-24), against
+the 30-minute aim; signoff/lasrc.toml alone 3,837 s.
+
+Cause: the extracted core simulates about 2.3 times slower than the schematic, and every settled
+run lasted 1 us at a 0.2 ns maximum step. The drift and supply points each ran the dac deck's 128
+operating points (about as long as one transient) for their code prediction.
+
+Fix: settled runs of 0.5 us at a 0.5 ns maximum step, the cycles from 0.2 us on measured (at typ
+the frequency moved 0.018% against 1 us at 0.2 ns, and the period settles to 0.02% by the second
+cycle); the start-up run lasts 1.2 us. The code prediction of drift and supply takes ICH(code) as
+(180 + code) DAC units, since the DAC's steps lie within 0.04 LSB of a unit at every corner, and
+keeps the measured neighbour check. One transient at typ took 63 s for 0.6 us against 193 s for
+1 us at 0.2 ns (ngspice by hand on an idle machine). At the 0.5 ns step the trapezoidal rule
+stopped with 'timestep too small' at node vdd in three fast_hot runs (codes 57 and 127), which
+passed at 0.4, 0.3 and 0.25 ns: a run that stops so is run once more at 0.25 ns
+(lasrc/bench.py, with tests), and any other ngspice error still stops its bench. signoff/lasrc.toml
+then took 1,416 s on an otherwise idle machine before that retry was added.
 
 ## Bias chain and DAC rebuild
 
