@@ -4,9 +4,8 @@ Design review
 The plan of lasrc was reviewed before any circuit was drawn, by reading and hand calculation
 against the specification and the locked limits. Each row below is a failing case that the review
 showed, the fix taken into the plan, the test or run that shows it closed, and its state. The states
-name the signoff run of 2026-12-25 (`signoff run signoff/lasrc.toml` on 8 cores, with the fast_hot
-   osc and range points run again by `signoff sim` once a stopped transient was repeated at a smaller
-   step) on the design whose timing loop is the drawn core's extraction. R12 to R17
+name the signoff run of the CI run of 2026-12-25 (`signoff run signoff/lasrc.toml` on 8 cores, clean
+   clone of commit c2092f8) on the design whose timing loop is the drawn core's extraction. R12 to R17
 come from the second review, held after the first circuit landed.
 
 .. list-table::
@@ -77,7 +76,7 @@ come from the second review, held after the first circuit landed.
        the DAC's unit count and try one neighbour; transients start from an operating point and
        last 0.5 us.
      - wall time of each configuration, printed by CI
-     - Open: whole-oscillator transients on the extracted core take about 2.3 times as long as on the schematic, so .ci/run took 66 minutes 18 seconds on a clean clone (signoff/lasrc.toml 3,837 s), beyond the 30-minute aim; listed as ci_time in signoff/pending.
+     - Closed: .ci/run took 26 minutes 7 seconds on a clean clone (signoff/lasrc.toml 1,441 s, signoff/lasrc_loop.toml 121 s), with settled runs of 0.5 us at a 0.5 ns step and the DC DAC table dropped from drift and supply (doc/failures.md).
    * - R9
      - The trim logic hangs without an oscillator, and a 16-bit count wraps on a long window.
      - High

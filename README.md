@@ -50,7 +50,7 @@ The picture is made by `make layout-png` (layout/lasrc_loop_png.py).
 |---|---|---|
 | VREF, Iref | 0.40 V, 20 uA | bench reference through 1 kOhm, R1 + R2 = 20 kOhm of rppd |
 | VHR | 0.100 V | R2 = 5 kOhm, one of four equal rppd segments |
-| CT | 3.83 pF, one cap_cmim 50.6 um square | on the drawn core's extraction, the fast corner trims to code 12 and the slow to code 107, with at least 5% of reach beyond each (16.02 MHz at the typical trim code at typ) |
+| CT | 3.83 pF, one cap_cmim 50.6 um square | on the drawn core's extraction, the fast corner trims to code 12 and the slow to code 107, with at least 5% of reach beyond each (16.01 MHz at the typical trim code at typ) |
 | DAC unit | W 4 um, L 12 um, about 114 nA | one instance a unit; unit sigma(I)/I 0.64% over 20 seeds |
 | ICH | (180 + code) units; 27.5 uA at code 57 (ICH/Iref 1.376 at typ, dac bench) | base of 180 units (W2/L4 fingers) and bits of 1 to 64; the DAC master has its own NMOS reference of W8/L16 |
 | NA, NB | W 13 um, L 0.13 um | Ron term at most 2% of T, off leakage at most 0.5% of ICH |
@@ -74,36 +74,35 @@ simulation includes and lasrc/__init__.py reads): the typical corner sits near
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/lasrc.toml` on 8 cores on 2026-12-24, run
-from the project's tree at the commit that recorded it. The timing loop in every bench that holds
-it is the drawn core's extracted netlist; the op-amp, V-to-I block and DAC are schematics, and the
-comparator deck (the three comparator rows) simulates the comparator's schematic with the
-extraction's node totals as wire loads. signoff labels the whole configuration "on the
-schematic", since its kind is models. No figure comes from the model. Rows marked missed or not
-measured stand in `signoff/pending` with their reasons, so the run ends SIGNOFF OPEN, not
-SIGNOFF PASS.
+The table is `spec/table.md` of `signoff run signoff/lasrc.toml` in the CI run on a clean clone of
+commit c2092f8 (8 cores, 2026-12-25). The timing loop in every bench that holds it is the drawn
+core's extracted netlist; the op-amp, V-to-I block and DAC are schematics, and the comparator deck
+(the three comparator rows) simulates the comparator's schematic with the extraction's node totals
+as wire loads. signoff labels the whole configuration "on the schematic", since its kind is
+models. No figure comes from the model. Rows marked missed or not measured stand in
+`signoff/pending` with their reasons, so the run ends SIGNOFF OPEN, not SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Frequency at the typical trim code, typical corner | at least 15.68, at most 16.32 | 16.102 | MHz | typ | 16.102 | 16.102 | met on the schematic |
-| Frequency at the typical trim code at every corner, within the trim's reach of 16 MHz | at least 12, at most 21 | 19.702 | MHz | fast_hot | 13.659 | 19.702 | met on the schematic |
-| Trimmed frequency error at 27 C and 1.2 V, each process corner | at least -0.4, at most 0.4 | -0.2151 | % | fast_hot temp=27 vdd=1.2 | -0.2151 | -0.12532 | met on the schematic |
-| Drift from the 27 C trim over -40 to 85 C at 1.2 V | at least -3, at most 3 | 1.6975 | % | slow_cold temp=-40 vdd=1.2 | -0.74232 | 1.6975 | met on the schematic |
-| Drift from the 27 C trim over -40 to 85 C at 1.2 V (stretch) | at least -1.5, at most 1.5 | 1.6975 | % | slow_cold temp=-40 vdd=1.2 | -0.74232 | 1.6975 | missed on the schematic (stretch) |
-| Frequency change over 1.08 to 1.32 V at 27 C, at the trimmed code | at least -0.75, at most 0.75 | -1.095 | % | slow_cold temp=27 vdd=1.08 | -1.095 | 0.65452 | missed on the schematic |
-| Trim DAC before trim: smallest step, every corner | at least 0 | 0.99365 | LSB | fast_hot | 0.99365 | 0.99972 | met on the schematic |
-| Trim DAC before trim: largest \|DNL\|, every corner | at most 0.5 | 0.030509 | LSB | fast_hot | 0.00066723 | 0.030509 | met on the schematic |
-| Trim DAC before trim: largest step as a share of frequency, every corner | at most 0.6 | 0.54336 | % | slow_cold | 0.52461 | 0.54336 | met on the schematic |
-| Trim DAC, 20-seed mismatch: smallest step | at least 0 | 0.91287 | LSB | typ sample 19 | 0.91287 | 0.99515 | met on the schematic |
-| Trim DAC, 20-seed mismatch: largest \|DNL\| | at most 0.5 | 0.11821 | LSB | typ sample 16 | 0.011846 | 0.11821 | met on the schematic |
-| Trim DAC, 20-seed mismatch: largest step as a share of frequency | at most 0.6 | 0.54838 | % | typ sample 18 | 0.53238 | 0.54838 | met on the schematic |
-| Trim reach below nominal: f(code 0) / f(typical trim code) - 1 | at most -20 | -22.389 | % | typ | -22.695 | -22.389 | met on the schematic |
-| Trim reach above nominal: f(code 127) / f(typical trim code) - 1 | at least 20 | 24.63 | % | typ | 24.63 | 24.972 | met on the schematic |
-| Output duty cycle, every corner | at least 47, at most 53 | 51.596 | % | slow_cold | 50.984 | 51.596 | met on the schematic |
-| First full-swing output edge after enable, every corner | at most 1000 | 540.03 | ns | fast_hot | 510.98 | 540.03 | met on the schematic |
-| Supply current at the typical corner, trimmed to 16 MHz | at most 400 | 383.84 | uA | typ temp=27 vdd=1.2 | 383.84 | 383.84 | met on the schematic |
-| Period jitter, rms (estimate from .noise) | at most 30 | 69.744 | ps | typ | 62.246 | 69.744 | missed on the schematic (stretch) |
-| Phase margin of the op-amp and V-to-I loop | at least 45 | 64.145 | deg | fast_hot | 64.145 | 75.995 | met on the schematic |
+| Frequency at the typical trim code, typical corner | at least 15.68, at most 16.32 | 16.007 | MHz | typ | 16.007 | 16.007 | met on the schematic |
+| Frequency at the typical trim code at every corner, within the trim's reach of 16 MHz | at least 12, at most 21 | 19.574 | MHz | fast_hot | 13.584 | 19.574 | met on the schematic |
+| Trimmed frequency error at 27 C and 1.2 V, each process corner | at least -0.4, at most 0.4 | -0.094859 | % | slow_cold temp=27 vdd=1.2 | -0.094859 | 0.082039 | met on the schematic |
+| Drift from the 27 C trim over -40 to 85 C at 1.2 V | at least -3, at most 3 | 1.7135 | % | slow_cold temp=-40 vdd=1.2 | -0.74581 | 1.7135 | met on the schematic |
+| Drift from the 27 C trim over -40 to 85 C at 1.2 V (stretch) | at least -1.5, at most 1.5 | 1.7135 | % | slow_cold temp=-40 vdd=1.2 | -0.74581 | 1.7135 | missed on the schematic (stretch) |
+| Frequency change over 1.08 to 1.32 V at 27 C, at the trimmed code | at least -0.75, at most 0.75 | -1.0211 | % | slow_cold temp=27 vdd=1.08 | -1.0211 | 0.6625 | missed on the schematic |
+| Trim DAC before trim: smallest step, every corner | at least 0 | 0.99416 | LSB | fast_hot | 0.99416 | 0.9995 | met on the schematic |
+| Trim DAC before trim: largest \|DNL\|, every corner | at most 0.5 | 0.029371 | LSB | fast_hot | 0.00050146 | 0.029371 | met on the schematic |
+| Trim DAC before trim: largest step as a share of frequency, every corner | at most 0.6 | 0.54351 | % | slow_cold | 0.52447 | 0.54351 | met on the schematic |
+| Trim DAC, 20-seed mismatch: smallest step | at least 0 | 0.91276 | LSB | typ sample 19 | 0.91276 | 0.99577 | met on the schematic |
+| Trim DAC, 20-seed mismatch: largest \|DNL\| | at most 0.5 | 0.11825 | LSB | typ sample 16 | 0.011479 | 0.11825 | met on the schematic |
+| Trim DAC, 20-seed mismatch: largest step as a share of frequency | at most 0.6 | 0.54895 | % | typ sample 18 | 0.53268 | 0.54895 | met on the schematic |
+| Trim reach below nominal: f(code 0) / f(typical trim code) - 1 | at most -20 | -22.439 | % | typ | -22.717 | -22.439 | met on the schematic |
+| Trim reach above nominal: f(code 127) / f(typical trim code) - 1 | at least 20 | 24.694 | % | typ | 24.694 | 24.985 | met on the schematic |
+| Output duty cycle, every corner | at least 47, at most 53 | 51.586 | % | slow_cold | 50.974 | 51.586 | met on the schematic |
+| First full-swing output edge after enable, every corner | at most 1000 | 539.81 | ns | fast_hot | 510.78 | 539.81 | met on the schematic |
+| Supply current at the typical corner, trimmed to 16 MHz | at most 400 | 383.14 | uA | typ temp=27 vdd=1.2 | 383.14 | 383.14 | met on the schematic |
+| Period jitter, rms (estimate from .noise) | at most 30 | 69.665 | ps | typ | 62.266 | 69.665 | missed on the schematic (stretch) |
+| Phase margin of the op-amp and V-to-I loop | at least 45 | 56.743 | deg | fast_hot | 56.743 | 69.691 | met on the schematic |
 | Model frequency against the transistors at the typical trim code | at least -0.5, at most 0.5 |  | % |  |  |  | not measured |
 | Self-checking trim-search bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
 | Reset test in Icarus: output bits unknown after reset | at most 0 |  |  |  |  |  | not measured |
@@ -112,28 +111,31 @@ SIGNOFF PASS.
 | Worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| One DAC unit's current over 20 mismatch seeds: sigma over mean | at most 0.0075 | 0.0063875 |  | typ, sigma/mean of 20 samples | 0.0063875 | 0.0063875 | met on the schematic |
-| Saturation margin of the DAC's most loaded stack, output through a PA replica | at least 100 | 112.14 | mV | slow_cold | 112.14 | 169.59 | met on the schematic |
-| Non-overlap of the grounding switches NA and NB | at least 0 | 194.37 | ps | fast_hot | 194.37 | 489.62 | met on the schematic |
-| Off-switch leakage into the released plate, share of ICH | at most 0.5 | 0.27317 | % | fast_hot | 0.0031727 | 0.27317 | met on the schematic |
-| Ron term of the grounding switches, share of the period | at most 2 | 1.503 | % | fast_hot | 1.2718 | 1.503 | met on the schematic |
+| One DAC unit's current over 20 mismatch seeds: sigma over mean | at most 0.0075 | 0.0063864 |  | typ, sigma/mean of 20 samples | 0.0063864 | 0.0063864 | met on the schematic |
+| Saturation margin of the DAC's most loaded stack, output through a PA replica | at least 100 | 114.46 | mV | slow_cold | 114.46 | 169.43 | met on the schematic |
+| Non-overlap of the grounding switches NA and NB | at least 0 | 194.13 | ps | fast_hot | 194.13 | 490.16 | met on the schematic |
+| Off-switch leakage into the released plate, share of ICH | at most 0.5 | 0.27448 | % | fast_hot | 0.0031158 | 0.27448 | met on the schematic |
+| Ron term of the grounding switches, share of the period | at most 2 | 1.4968 | % | fast_hot | 1.2708 | 1.4968 | met on the schematic |
 | Comparator gain, output from 0.6 to 0.4 VDD on a slow ramp | at least 400 | 8367.6 |  | slow_cold | 8367.6 | 9448 | met |
 | Comparator delay on the plate ramp (7.5 mV/ns) through VHR, loaded by the latch inputs and the SETB wire | at most 0.8 | 0.15721 | ns | fast_hot | -0.46377 | 0.15721 | met |
 | Comparator trip level over 20 mismatch seeds: sigma | at most 1.4 | 1.1643 | mV | typ, sigma of 20 samples | 1.1643 | 1.1643 | met |
-| Frequency at the typical trim code over 20 mismatch seeds: sigma over mean | at most 0.015 | 0.0068338 |  | typ, sigma/mean of 20 samples | 0.0068338 | 0.0068338 | met on the schematic |
-| ICH at the typical trim code over 20 mismatch seeds, DC: sigma over mean | at most 0.01 | 0.0070872 |  | typ, sigma/mean of 20 samples | 0.0070872 | 0.0070872 | met on the schematic |
-| Reach below the trimmed code: 1 - f(code 0) / f(trimmed code) | at least 5 | 4.8956 | % | fast_hot temp=27 vdd=1.2 | 4.8956 | 34.228 | missed on the schematic |
-| Reach above the trimmed code: f(code 127) / f(trimmed code) - 1 | at least 5 | 6.3856 | % | slow_cold temp=27 vdd=1.2 | 6.3856 | 51.774 | met on the schematic |
+| Frequency at the typical trim code over 20 mismatch seeds: sigma over mean | at most 0.015 | 0.012559 |  | typ, sigma/mean of 20 samples | 0.012559 | 0.012559 | met on the schematic |
+| ICH at the typical trim code over 20 mismatch seeds, DC: sigma over mean | at most 0.01 | 0.0073515 |  | typ, sigma/mean of 20 samples | 0.0073515 | 0.0073515 | met on the schematic |
+| Reach below the trimmed code: 1 - f(code 0) / f(trimmed code) | at least 5 | 5.8167 | % | fast_hot temp=27 vdd=1.2 | 5.8167 | 34.675 | met on the schematic |
+| Reach above the trimmed code: f(code 127) / f(trimmed code) - 1 | at least 5 | 5.7737 | % | slow_cold temp=27 vdd=1.2 | 5.7737 | 50.514 | met on the schematic |
 
-The supply row is missed on the drawn core (-1.10% at 1.08 V at slow_cold), although the same
-circuit met it on its schematic (-0.63%): the drawn switch drivers are slower. The fast corner
-keeps 4.90% of reach below its trimmed code against 5%. Both stand in signoff/pending, and
-doc/failures.md has their figures. The rows after the flow rows are the project's own, taken from
-the design budgets of the plan.
+The supply row is missed on the drawn core (-1.02% at 1.08 V at slow_cold, against 0.75%), although
+the same circuit met it on its schematic (-0.63%): about half of the movement is the latch and
+switch drivers, whose delay follows the supply, and the rest the bias chain and the comparators.
+Four attempts are recorded in doc/failures.md; the regulated rail for the latch and drivers that
+the plan names as its fallback is not built, and the row stands in signoff/pending. The rows after
+the flow rows are the project's own, taken from the design budgets of the plan. The untrimmed
+spread (1.26%) is of this run's draw of the 20 seeds; the run before, whose extracted devices were
+numbered otherwise, drew 0.68%.
 
-The drawn timing loop, `signoff run signoff/lasrc_loop.toml` on the same day: DRC 0 errors in the
-kit's deck, LVS matched, 24,117 um2, the Ron term of the extracted core alone (core bench) 1.18 to
-1.92% of the period against at most 2%, the largest distance from N+ to a substrate tie 10.8 um
+The drawn timing loop, `signoff run signoff/lasrc_loop.toml` in the same CI run: DRC 0 errors in
+the kit's deck, LVS matched, 24,741 um2, the Ron term of the extracted core alone (core bench) 1.18
+to 1.92% of the period against at most 2%, the largest distance from N+ to a substrate tie 10.8 um
 against 20 um and no wide-line spacing fault (rules bench), and the cut plate wire caught by LVS.
 
 ## Getting started
@@ -151,11 +153,9 @@ make check    # the tests, the drawn core, then signoff run on every configurati
 tests, draws the timing loop (`make layout`, which needs Magic and KLayout) and then runs
 `signoff run` on each configuration, printing the wall time of each and then the open items of
 `signoff/pending`. CI runs `.ci/run`, which installs any missing system tools first and then calls
-`make check`. In the CI run on a clean clone (8 cores, 2026-12-24, commit 6ab30cb) the whole of
-`.ci/run` took 66 minutes 18 seconds, with 3,837 s for signoff/lasrc.toml (3,641 s of spec checks) and
-134 s for signoff/lasrc_loop.toml. This is beyond the 30-minute aim: whole-oscillator
-transients on the extracted core take about 2.3 times as long as on the schematic, and the item
-stands in signoff/pending as ci_time.
+`make check`. In the CI run on a clean clone (8 cores, 2026-12-25, commit c2092f8) the whole of
+`.ci/run` took 26 minutes 7 seconds, with 1,441 s for signoff/lasrc.toml (1,357 s of spec checks)
+and 121 s for signoff/lasrc_loop.toml.
 
 ## Sign-off
 

@@ -310,9 +310,9 @@ above code 105.
 Cause: CT (50.4 um) centred the typical corner at 16.10 MHz, 0.6% high, so every corner trimmed
 about two codes low.
 
-Fix: CT 50.6 um: the fast corner trims to code 12 with 5.84% below, the slow corner to code 107
-with 5.77% above, and the typical corner runs at 16.02 MHz at code 57 (`signoff run
-signoff/lasrc.toml`, 2026-12-25).
+Fix: CT 50.6 um: the fast corner trims to code 12 with 5.82% below, the slow corner to code 107
+with 5.77% above, and the typical corner runs at 16.01 MHz at code 57 (CI run on a clean clone of
+commit c2092f8, 2026-12-25).
 
 ## DAC stack margin at the crossings
 
@@ -349,7 +349,8 @@ keeps the measured neighbour check. One transient at typ took 63 s for 0.6 us ag
 stopped with 'timestep too small' at node vdd in three fast_hot runs (codes 57 and 127), which
 passed at 0.4, 0.3 and 0.25 ns: a run that stops so is run once more at 0.25 ns
 (lasrc/bench.py, with tests), and any other ngspice error still stops its bench. signoff/lasrc.toml
-then took 1,416 s on an otherwise idle machine before that retry was added.
+then took 1,416 s on an otherwise idle machine before that retry was added, and .ci/run on a
+clean clone 26 minutes 7 seconds (2026-12-25, commit c2092f8; signoff/lasrc.toml 1,441 s).
 
 ## Bias chain and DAC rebuild
 
