@@ -71,7 +71,7 @@ def start_state(netlist):
     return {(node.replace("xl.", "xl_") if drawn else node): value for node, value in START_STATE.items()}
 
 
-def transient(stop, step="0.5n", saves=(), files=(), start_from_rest=False, vectors=None, state=START_STATE):
+def transient(stop, step, saves=(), files=(), start_from_rest=False, vectors=None, state=START_STATE):
     """A transient with its waveforms written one per file. From an operating point unless the run
     starts from rest, with the latch state given by .ic."""
     # Gear stopped twice in the whole-oscillator runs with 'timestep too small' at node vdd

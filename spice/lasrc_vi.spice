@@ -10,8 +10,8 @@ XIEN enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * W/L 6 keeps it in strong inversion (gm/Id about 7): its threshold error reaches ICH
 * through the DAC copy, and in strong inversion that error falls as 1/L. At W/L 3 its
 * Vdsat (0.32 V at ss) left it and its copies 2 to 5 mV of margin at 1.08 V, where the
-* copy ratio fell 0.10%; at W/L 6 (Vdsat 0.24 V) they keep about 80 mV. The gate area of
-* the VG family stays within 12% of W/L 3 at L 4: twice the area took the loop's phase
+* copy ratio fell 0.10%; at W/L 6 (Vdsat 0.24 V) they keep about 80 mV. At L 3 the gate
+* area on VG is an eighth more than at W/L 3 and L 4; twice the area took the loop's phase
 * margin at fast_hot from 64 to 43 degrees.
 XMP ma VG VDD VDD sg13_lv_pmos w=18u l=3u ng=6
 * cascode gate at the 0.2 V tap of R1, so no bias branch and no start-up state

@@ -1,5 +1,8 @@
 """Start state of the whole-oscillator runs on the drawn and the schematic core"""
 
+import pytest
+
+import lasrc
 from lasrc import bench
 
 
@@ -77,3 +80,15 @@ def test_a_step_that_stops_twice_fails(tmp_path, monkeypatch):
         assert steps == ["0.5n", "0.25n"]
         return
     raise AssertionError("two stopped runs gave a clock")
+
+
+def test_dac_base_units_from_the_netlist(tmp_path):
+    assert lasrc.DAC_BASE_UNITS == 180
+    currents = bench.unit_currents()
+    assert len(currents) == 128 and currents[0] == 180 and currents[127] == 307
+    garbled = tmp_path / "dac.spice"
+    garbled.write_text("* base, many units\n")
+    with pytest.raises(ValueError):
+        lasrc.dac_base_units(garbled)
+    with pytest.raises(FileNotFoundError):
+        lasrc.dac_base_units(tmp_path / "absent.spice")

@@ -109,26 +109,16 @@ def test_spares_refuse_missing_frequencies(values):
         trim.spares(*values)
 
 
-def test_dac_base_units_from_the_netlist(tmp_path):
-    import lasrc
-    from lasrc import bench
-    assert lasrc.DAC_BASE_UNITS == 180
-    currents = bench.unit_currents()
-    assert currents[0] == 180 and currents[127] == 307
-    garbled = tmp_path / "dac.spice"
-    garbled.write_text("* base, many units\n")
-    with pytest.raises(ValueError):
-        lasrc.dac_base_units(garbled)
-
 
 def test_prediction_from_unit_counts_finds_the_code():
-    # an oscillator whose DAC has a 0.04 LSB bow, predicted from the unit count alone
-    measure, currents, calls = oscillator()
-    bowed = [current * (1 + 0.04 * UNIT / current * (code / 127) * (1 - code / 127)) for code, current in enumerate(currents)]
-    def measure_bowed(code):
+    # an oscillator whose DAC bows by up to 0.04 LSB, predicted from the unit count alone
+    bowed = [(180 + code + 0.16 * (code / 127) * (1 - code / 127)) * UNIT for code in range(128)]
+
+    def measure(code):
         return 1 / (4 * 4e-12 * 0.1 / bowed[code] + 3e-9)
+
     units = [180 + code for code in range(128)]
     for target in (15.2e6, 16e6, 17.3e6):
-        guess = trim.predict((32, measure_bowed(32)), (96, measure_bowed(96)), units, target)
-        best = min(range(128), key=lambda c: abs(measure_bowed(c) - target))
+        guess = trim.predict((32, measure(32)), (96, measure(96)), units, target)
+        best = min(range(128), key=lambda c: abs(measure(c) - target))
         assert abs(guess - best) <= 1

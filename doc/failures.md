@@ -296,8 +296,8 @@ signoff/lasrc.toml`, 2026-12-25).
 
 Cause: twice the gate area on VG, the op-amp's output, halves its second pole.
 
-Fix: W/L 6 at L 3 um (W18/L3 for the master), which keeps the gate area within 12% of the
-W12/L4 that the loop was set for: 56.7 degrees at fast_hot, 64.4 at typ and 69.7 at slow_cold
+Fix: W/L 6 at L 3 um (W18/L3 for the master), whose gate area on VG is an eighth more than
+the W12/L4 that the loop was set for: 56.7 degrees at fast_hot, 64.4 at typ and 69.7 at slow_cold
 (`signoff sim signoff/lasrc.toml loop`). The boost sink's copy of VG (XPB) follows the master to
 W/L 1.5, a quarter, so the boost current keeps its ratio.
 
