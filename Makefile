@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim check requirements test layout layout-png signoff pending crossings clean
+.PHONY: sim check requirements test layout layout-png signoff pending crossings model-params clean
 
 sim:
 	signoff sim signoff/lasrc.toml osc --corner typ
@@ -49,6 +49,13 @@ crossings:
 	mkdir -p build
 	signoff sim crossings/lasrc.toml loop dac cmp loopcell osc --corner $(CROSSINGS) --samples 0 \
 	  --out build/crossings 2>&1 | tee build/crossings.log
+
+# the model's parameters at the three corners, for the logic bench
+model-params: layout
+	signoff sim signoff/lasrc.toml model --corner typ,slow_cold,fast_hot
+	for corner in typ slow_cold fast_hot; do \
+	  cp build/signoff/lasrc.sim.model/spec/model/$$corner/model_params.txt tests/cases/model_params_$$corner.txt || exit 1; \
+	done
 
 pending:
 	@echo "Open items (signoff/pending):"

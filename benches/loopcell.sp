@@ -128,8 +128,22 @@ meas tran tbf when v(xloop.nb)=0.3 fall=1 td=$&ta2
 meas tran tar when v(xloop.na)=0.3 rise=1 td=$&ta2
 let gap_ps = 1e12 * min(tar - tbf, tbr - taf)
 
+* model terms: each plate's driver delay, its start level as its ramp extrapolated back to
+* the changeover, and its mean leakage while released
+meas tran tna0 when v(xloop.na)=$&half rise=1 td=$&tsa
+let td_drv_a_ns = 1e9 * (tna - tsa2)
+let td_drv_b_ns = 1e9 * (tnb - tsb)
+let vstart_a_mv = 1000 * (0.05 - 0.1 * (ta2 - tnb) / (ta2 - ta1))
+let vstart_b_mv = 1000 * (0.05 - 0.1 * (tb2 - tna0) / (tb2 - tb1))
+meas tran lka_avg avg v(lka) from=$&tnb to=$&tsa2
+meas tran lkb_avg avg v(lkb) from=$&tna0 to=$&tsb
+let ileak_a_na = 1e9 * lka_avg
+let ileak_b_na = 1e9 * lkb_avg
+let vhr_mv = 1000 * vhr_avg
+
 print freq_mhz duty_pct ich_ua ca_pf cb_pf td_cmp_a td_cmp_b td_cmp_ns td_drv_ns
 print leak_pct ron_ohm ron_term_pct inj_a_mv inj_b_mv inj_mv gap_ps
+print td_drv_a_ns td_drv_b_ns vstart_a_mv vstart_b_mv ileak_a_na ileak_b_na vhr_mv
 .endc
 
 .end

@@ -1,0 +1,27 @@
+"""Model against transistors at the typical trim code"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from lasrc import TYP_CODE, bench, model  # noqa: E402
+
+
+def figures(corner):
+    path, params, scale, loop = model.parameters(corner, f"model parameters at {corner.name}, written by benches/model.py; make model-params copies them to tests/cases")
+
+    # the model in Icarus
+    period, duty = model.sweep(path, corner.folder, TYP_CODE, TYP_CODE)[TYP_CODE]
+    modelled = 1 / period
+
+    # the whole oscillator on transistors
+    measured, _ = bench.clock(corner, "model_osc", TYP_CODE, corner.vdd)
+
+    return {"error_pct": 100 * (modelled / measured - 1), "model_mhz": modelled / 1e6,
+            "transistor_mhz": measured / 1e6, "model_duty_pct": duty, "loopcell_mhz": loop["freq_mhz"],
+            "ich_scale": scale, "ct_pf": params["ct"] * 1e12}
+
+
+if __name__ == "__main__":
+    bench.serve(figures)

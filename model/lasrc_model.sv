@@ -1,0 +1,117 @@
+// lasrc real-number model
+
+`timescale 1ns / 1fs
+
+module lasrc_model (
+    input  logic       en,
+    input  logic [6:0] trim,
+    output logic       clk_out
+);
+
+    // parameters of one corner, read from the file named by +lasrc_params=FILE
+    real ich [0:127];  // charging current by code, A
+    real ct;           // timing capacitor, F
+    real c_a, c_b;     // capacitance a plate's ramp sees, CT and the plate's own, F
+    real vhr;          // trip level, V
+    real td_cmp_a;     // comparator delays from the plate's VHR crossing, s
+    real td_cmp_b;
+    real td_drv_a;     // drivers, comparator output to the switches' changeover, s
+    real td_drv_b;
+    real ron;          // grounding switch on-resistance, Ohm
+    real ileak_a;      // mean off-switch leakage into a released plate, A
+    real ileak_b;
+    real vinj_a;       // step that the changeover puts on a released plate, V
+    real vinj_b;
+
+    function automatic real lookup(input string name, input real value, input string wanted, input real old);
+        return (name == wanted) ? value : old;
+    endfunction
+
+    // read the parameter file: one 'name value' pair a line, ich_0 to ich_127 for the DAC,
+    // lines starting with # skipped
+    initial begin : read
+        string file, name, digits, line;
+        real value;
+        integer handle, code, seen;
+        if (!$value$plusargs("lasrc_params=%s", file))
+            $fatal(1, "lasrc_model: no +lasrc_params=FILE");
+        handle = $fopen(file, "r");
+        if (handle == 0)
+            $fatal(1, "lasrc_model: cannot open %0s", file);
+        seen = 0;
+        for (code = 0; code < 128; code++) ich[code] = -1.0;
+        while ($fgets(line, handle)) begin
+            if (line.len() > 0 && line[0] != "#" && line != "\n") begin
+                if ($sscanf(line, "%s %f", name, value) != 2)
+                    $fatal(1, "lasrc_model: %0s: not 'name value': %0s", file, line);
+                if (name.substr(0, 3) == "ich_") begin
+                    digits = name.substr(4, name.len() - 1);
+                    code = digits.atoi();
+                    if (code < 0 || code > 127)
+                        $fatal(1, "lasrc_model: %0s names no code", name);
+                    ich[code] = value;
+                    seen++;
+                end else if (name == "ct" || name == "c_a" || name == "c_b" || name == "vhr" ||
+                             name == "td_cmp_a" || name == "td_cmp_b" || name == "td_drv_a" ||
+                             name == "td_drv_b" || name == "ron" || name == "ileak_a" ||
+                             name == "ileak_b" || name == "vinj_a" || name == "vinj_b")
+                    seen++;
+                else
+                    $fatal(1, "lasrc_model: %0s: unknown parameter %0s", file, name);
+                ct       = lookup(name, value, "ct",       ct);
+                c_a      = lookup(name, value, "c_a",      c_a);
+                c_b      = lookup(name, value, "c_b",      c_b);
+                vhr      = lookup(name, value, "vhr",      vhr);
+                td_cmp_a = lookup(name, value, "td_cmp_a", td_cmp_a);
+                td_cmp_b = lookup(name, value, "td_cmp_b", td_cmp_b);
+                td_drv_a = lookup(name, value, "td_drv_a", td_drv_a);
+                td_drv_b = lookup(name, value, "td_drv_b", td_drv_b);
+                ron      = lookup(name, value, "ron",      ron);
+                ileak_a  = lookup(name, value, "ileak_a",  ileak_a);
+                ileak_b  = lookup(name, value, "ileak_b",  ileak_b);
+                vinj_a   = lookup(name, value, "vinj_a",   vinj_a);
+                vinj_b   = lookup(name, value, "vinj_b",   vinj_b);
+            end
+        end
+        $fclose(handle);
+        for (code = 0; code < 128; code++)
+            if (!(ich[code] > 0.0))
+                $fatal(1, "lasrc_model: %0s: no positive ich_%0d", file, code);
+        if (seen != 128 + 13)
+            $fatal(1, "lasrc_model: %0s holds %0d values, not %0d", file, seen, 128 + 13);
+        if (!(ct > 0.0 && c_a >= ct && c_b >= ct && vhr > 0.0))
+            $fatal(1, "lasrc_model: %0s: capacitances or VHR out of order", file);
+    end
+
+    // One half period, from one comparator's output edge to the other's: the charged plate
+    // runs on to its peak during its comparator's and the drivers' delay, the changeover drops
+    // the released plate to minus that peak, shared with its own capacitance, and the released
+    // plate ramps up to VHR at (ICH + Ileak) / C and trips its comparator.
+    function automatic real half_period(input real i, input real c_charged, input real td_cmp_charged,
+                                        input real td_drv_charged, input real c_released,
+                                        input real ileak_released, input real vinj_released,
+                                        input real td_cmp_released);
+        real peak, start;
+        peak  = vhr + i * (td_cmp_charged + td_drv_charged) / c_charged;
+        start = -(peak - 2.0 * i * ron) * ct / c_released + vinj_released;
+        return td_drv_charged + c_released * (vhr - start) / (i + ileak_released) + td_cmp_released;
+    endfunction
+
+    // clock high while B charges, from A's comparator edge to B's
+    initial begin : run
+        clk_out = 1'b0;
+        #0;
+        forever begin
+            while (en !== 1'b1 || $isunknown(trim)) begin
+                clk_out = 1'b0;
+                @(en or trim);
+            end
+            clk_out = 1'b1;
+            #(1e9 * half_period(ich[trim], c_a, td_cmp_a, td_drv_a, c_b, ileak_b, vinj_b, td_cmp_b));
+            clk_out = 1'b0;
+            if (en === 1'b1 && !$isunknown(trim))
+                #(1e9 * half_period(ich[trim], c_b, td_cmp_b, td_drv_b, c_a, ileak_a, vinj_a, td_cmp_a));
+        end
+    end
+
+endmodule
