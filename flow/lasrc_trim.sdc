@@ -1,0 +1,24 @@
+# lasrc trim logic constraints
+
+# tester clock at its 100 MHz limit
+create_clock -name tclk -period 10.0 [get_ports tclk]
+# oscillator at its fastest, about 25 MHz
+create_clock -name osc_clk -period 20.0 [get_ports osc_clk]
+set_clock_uncertainty -setup 0.2 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
+
+# Cross only through the window and answer synchronisers
+set_clock_groups -asynchronous -group tclk -group osc_clk
+
+# Drive and load as the tester and the neighbours do
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.010 [all_outputs]
+
+# Tester drives start, target and reset on its clock
+set inputs [get_ports {rst_n start target[*]}]
+set_input_delay -clock tclk -max 2.0 $inputs
+set_input_delay -clock tclk -min 0.1 $inputs
+
+# Tester reads done, error, count; the DAC takes trim
+set_output_delay -clock tclk -max 2.0 [all_outputs]
+set_output_delay -clock tclk -min 0.0 [all_outputs]
