@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim check requirements test layout layout-png signoff pending crossings model-params clean
+.PHONY: sim check requirements test layout layout-png signoff pending crossings model-params datasheet-data datasheet-plots clean
 
 sim:
 	signoff sim signoff/lasrc.toml osc --corner typ
@@ -56,6 +56,18 @@ model-params: layout
 	for corner in typ slow_cold fast_hot; do \
 	  cp build/signoff/lasrc.sim.model/spec/model/$$corner/model_params.txt tests/cases/model_params_$$corner.txt || exit 1; \
 	done
+
+# the datasheet's curves: the model's sweep and the DAC table at every corner, and the trimmed
+# frequency over temperature and supply; outside CI, recorded in doc/datasheet.md
+CORNERS := typ,slow_cold,fast_hot
+# (signoff sim exits 1 on a missed row such as supply; doc/plots.py fails on any missing figure)
+datasheet-data: layout
+	-signoff sim signoff/lasrc.toml model_sweep dac --corner $(CORNERS) --samples 0 --out build/datasheet/sweep
+	-signoff sim signoff/lasrc.toml drift --corner $(CORNERS) --at vdd=1.2 --at temp=-40,-10,27,55,85 --out build/datasheet/drift
+	-signoff sim signoff/lasrc.toml supply --corner $(CORNERS) --at temp=27 --at vdd=1.08,1.14,1.2,1.26,1.32 --out build/datasheet/supply
+
+datasheet-plots: requirements
+	$(PYTHON) doc/plots.py build/datasheet doc
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -85,8 +85,10 @@ let freq_mhz = 1e-6 / (tr2 - tr1)
 let duty_pct = 100 * (tf1 - tr1) / (tr2 - tr1)
 
 * charging current and VHR
-meas tran ich avg i(vich) from=250n to=350n
-meas tran vhr_avg avg v(vhr) from=250n to=350n
+* over one whole cycle, from A's comparator edge to its next: ICH's node steps at each
+* changeover, and a window of another length weighs those steps unevenly
+meas tran ich avg i(vich) from=$&tsa to=$&tsa2
+meas tran vhr_avg avg v(vhr) from=$&tsa to=$&tsa2
 let ich_ua = 1e6 * ich
 
 * plate capacitance seen by the ramps

@@ -9,7 +9,7 @@ from lasrc import TYP_CODE, bench, model  # noqa: E402
 
 
 def figures(corner):
-    path, params, scale, loop = model.parameters(corner, f"model parameters at {corner.name}, written by benches/model.py; make model-params copies them to tests/cases")
+    path, params, ratio, loop = model.parameters(corner, f"model parameters at {corner.name}, written by benches/model.py; make model-params copies them to tests/cases")
 
     # the model in Icarus
     period, duty = model.sweep(path, corner.folder, TYP_CODE, TYP_CODE)[TYP_CODE]
@@ -20,7 +20,7 @@ def figures(corner):
 
     return {"error_pct": 100 * (modelled / measured - 1), "model_mhz": modelled / 1e6,
             "transistor_mhz": measured / 1e6, "model_duty_pct": duty, "loopcell_mhz": loop["freq_mhz"],
-            "ich_scale": scale, "ct_pf": params["ct"] * 1e12}
+            "ich_ratio": ratio, "ct_pf": params["ct"] * 1e12}
 
 
 if __name__ == "__main__":

@@ -66,8 +66,8 @@ come from the second review, held after the first circuit landed.
      - Medium
      - Each half period is CT_eff(Vtrip - Vstart)/(ICH + Ileak) + td_cmp + td_drv, with start
        level, leakage and driver delay from the loopcell bench.
-     - model_agreement row at every corner
-     - Open: the model is not built yet.
+     - model_agreement row at every corner (model bench)
+     - Closed: the model holds injection and Ron in its start levels and leakage and driver delay as their own terms, all from the loop cell deck at the corner; it lies 0.043 to 0.070% from the transistors at code 57 (model bench at the three corners, 2026-12-25).
    * - R8
      - A full search repeated in trim, drift and supply costs about 54 whole-circuit transients a
        corner, far beyond the CI time.
@@ -82,8 +82,8 @@ come from the second review, held after the first circuit landed.
      - High
      - Watchdog ending a measurement with count 0, done and error; saturating counter; WINDOW a
        parameter; the expected-count procedure refuses targets outside 1,500 to 40,000.
-     - cocotb cases for a dead oscillator, a wrapping count and a wrong tester clock
-     - Open: the trim logic is not built yet.
+     - logic bench (cocotb: dead oscillator, a fast die that saturates the counter, a 100 MHz tester clock); tests of lasrc.count
+     - Closed: rtl/lasrc_trim.sv has the watchdog, the saturating counter and WINDOW as a parameter; the logic bench passes every case (failures 0), and a wrapping counter fails the saturating-die case (tried once on a copy, outside CI). lasrc.count.expected_count refuses targets outside 1,500 to 40,000 (tests/test_count.py).
    * - R10
      - A loop break at VG leaves the op-amp output unloaded, so the phase margin reads high.
      - Medium
@@ -106,8 +106,8 @@ come from the second review, held after the first circuit landed.
      - The watchdog waits WINDOW + 16 tester clocks + ceil(0.5 us x f_tclk) clocks, a parameter
        derived from the tester clock; the logic bench runs at the fastest tester clock with a
        slow oscillator.
-     - logic bench (not built yet; listed as open)
-     - Open: the trim logic is not built yet.
+     - logic bench at a 100 MHz tester clock and WINDOW 12,800 with the slow_cold model and a slower die near 6 MHz
+     - Closed: the watchdog waits WINDOW + 16 + ceil(0.5 us x TCLK_HZ) tester clocks (66 past the window at 100 MHz); both cases end without error, and a watchdog without the 0.5 us allowance fails them (tried once on a copy, outside CI).
    * - D1
      - A replica of PA in the master branch (VG) cannot fit at slow_cold: VFB 0.40 V plus Vsg(PA)
        of about 0.75 V is 1.15 V, above the 1.08 V supply, with the master and cascode still to fit.
@@ -145,10 +145,10 @@ come from the second review, held after the first circuit landed.
      - High
      - Corrected start and trip levels in the period equation.
      - model_agreement row
-     - Open: the model is not built yet.
+     - Closed: model/lasrc_model.sv takes VHR as the trip level with the offset in the measured delays, the partner's peak with its delays, and the start as minus that peak less two Ron drops, shared with the plate's capacitance; tests/test_model.py checks the delay entering twice and the Ron term of 4 Ron CT; 0.043 to 0.070% from the transistors.
    * - R17
      - The model's comparator delay came from a fixed ramp and bias.
      - Medium
      - Delays, start levels, Ron and leakage from the loop cell run at the same corner.
      - model_agreement row at fast_hot
-     - Open: the model is not built yet.
+     - Closed: the model bench runs the loop cell deck at each corner with its real bias and plate ramp for delays, start levels, Ron and leakage; 0.043% from the transistors at fast_hot.

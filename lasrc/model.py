@@ -13,8 +13,12 @@ SWEEP = spice.ROOT / "model" / "lasrc_model_sweep.sv"
 DAC_DECK = spice.ROOT / "benches" / "dac.sp"
 LOOP_DECK = spice.ROOT / "benches" / "loopcell.sp"
 
-SCALARS = ("ct", "c_a", "c_b", "vhr", "td_cmp_a", "td_cmp_b", "td_drv_a", "td_drv_b", "ron",
-           "ileak_a", "ileak_b", "vinj_a", "vinj_b")
+SCALARS = ("ct", "c_a", "c_b", "vhr", "td_cmp_a", "td_cmp_b", "td_cmp_a_low", "td_cmp_b_low", "td_cmp_a_high",
+           "td_cmp_b_high", "mid_code", "td_drv_a", "td_drv_b", "ron", "ileak_a", "ileak_b", "vinj_a", "vinj_b",
+           "vinj_a_low", "vinj_b_low", "vinj_a_high", "vinj_b_high")
+
+# codes of the loop cell runs: the comparator delays grow with the ramp's slope
+LOOP_CODES = (0, TYP_CODE, dac.CODES - 1)
 
 # what the loop cell deck prints for the model, in its own units
 LOOP_FIGURES = ("ich_ua", "ca_pf", "cb_pf", "vhr_mv", "td_cmp_a", "td_cmp_b", "td_drv_a_ns", "td_drv_b_ns",
@@ -34,6 +38,26 @@ def deck_body(path, netlist):
     if bench.start_state(netlist) != bench.START_STATE:
         body = body.replace("xl.", "xl_")
     return body
+
+
+def at_code(body, code):
+    """The loop cell deck's body with its trim sources set to code instead of the typical code."""
+    bits = bench.trim_bits(code)
+    changed, count = re.subn(r"\{typ_bit([0-6])\*vdd\}", lambda found: f"{{{bits[int(found[1])]}*vdd}}", body)
+    if count != 7:
+        raise MeasurementError(f"the loop cell deck drives {count} trim bits from typ_bit, not 7")
+    return changed
+
+
+def lengthened(body, code):
+    """The loop cell deck's body with its run lengthened for a code below the typical one, whose
+    cycle is up to 29% longer: at slow_cold code 0 its last event falls past the deck's 400 ns."""
+    if code >= TYP_CODE:
+        return body
+    changed, count = re.subn(r"(?m)^tran 0\.5n 400n ", "tran 0.5n 520n ", body)
+    if count != 1:
+        raise MeasurementError("the loop cell deck has no 'tran 0.5n 400n' line to lengthen")
+    return changed
 
 
 def printed(text, names):
@@ -74,8 +98,9 @@ def timing_capacitor(netlist):
 
 
 def block_runs(corner):
-    """Run the DAC deck, the timing capacitor alone and the loop cell deck at the corner; returns
-    the DAC's currents by code, CT in F and the loop cell's figures."""
+    """Run the DAC deck, the timing capacitor alone and the loop cell deck at the corner, the last
+    at each of LOOP_CODES; returns the DAC's currents by code, CT in F and the loop cell's figures
+    by code."""
     spice.run(corner, "model_dac", deck_body(DAC_DECK, corner.netlist))
     currents = dac.read_codes(corner.folder / "dac_codes.txt")
 
@@ -87,41 +112,54 @@ def block_runs(corner):
     capacitance = printed(text, ("ct_pf",))["ct_pf"] * 1e-12
 
     cells = f'.include "{os.path.expandvars(bench.STDCELLS)}"\n'
-    text = spice.run(corner, "model_loop", cells + deck_body(LOOP_DECK, corner.netlist))
-    return currents, capacitance, printed(text, LOOP_FIGURES)
+    body = deck_body(LOOP_DECK, corner.netlist)
+    loops = {}
+    for code in LOOP_CODES:
+        text = spice.run(corner, f"model_loop_code{code}", cells + lengthened(at_code(body, code), code))
+        loops[code] = printed(text, LOOP_FIGURES)
+    return currents, capacitance, loops
 
 
-def derive(currents, capacitance, loop, code=TYP_CODE):
-    """Model parameters in SI units from the block runs. The DAC table gives ICH's shape over the
-    codes, scaled to the current measured in the running loop at code; each ramp's capacitance is
-    that current plus its plate's leakage over the ramp's slope; the step that the changeover puts
-    on a released plate is what is left of its measured start once the charged plate's peak,
-    shared with the plate's own capacitance, and the two Ron drops are taken out."""
+def derive(currents, capacitance, loops, code=TYP_CODE):
+    """Model parameters in SI units from the block runs, and the running loop's ICH over the DAC
+    table's at code. ICH for every code is the DAC table's; each ramp's capacitance is the running
+    loop's current plus its plate's leakage over the ramp's slope; the comparator delays are the
+    loop cell's at code 0, code and code 127; the step that the changeover puts on a released
+    plate, at each of those codes, is what is left of its measured start once the charged plate's
+    peak, shared with the plate's own capacitance, and the two Ron drops are taken out."""
     if len(currents) != dac.CODES or not all(current > 0 for current in currents):
         raise MeasurementError(f"expected {dac.CODES} positive DAC currents")
     if not capacitance > 0:
         raise MeasurementError(f"timing capacitor {capacitance!r} is not positive")
+    if sorted(loops) != sorted({0, code, dac.CODES - 1}):
+        raise MeasurementError(f"loop cell runs at codes {sorted(loops)}, not 0, {code} and {dac.CODES - 1}")
+    loop = loops[code]
     running = loop["ich_ua"] * 1e-6
     if not running > 0:
         raise MeasurementError(f"loop current {running!r} is not positive")
-    scale = running / currents[code]
-    params = {f"ich_{index}": current * scale for index, current in enumerate(currents)}
+    params = {f"ich_{index}": value for index, value in enumerate(currents)}
     params.update(
-        ct=capacitance, vhr=loop["vhr_mv"] * 1e-3, ron=loop["ron_ohm"],
-        td_cmp_a=loop["td_cmp_a"] * 1e-9, td_cmp_b=loop["td_cmp_b"] * 1e-9,
+        ct=capacitance, vhr=loop["vhr_mv"] * 1e-3, ron=loop["ron_ohm"], mid_code=code,
         td_drv_a=loop["td_drv_a_ns"] * 1e-9, td_drv_b=loop["td_drv_b_ns"] * 1e-9,
         ileak_a=loop["ileak_a_na"] * 1e-9, ileak_b=loop["ileak_b_na"] * 1e-9)
+    for plate in ("a", "b"):
+        params[f"td_cmp_{plate}"] = loop[f"td_cmp_{plate}"] * 1e-9
+        params[f"td_cmp_{plate}_low"] = loops[0][f"td_cmp_{plate}"] * 1e-9
+        params[f"td_cmp_{plate}_high"] = loops[dac.CODES - 1][f"td_cmp_{plate}"] * 1e-9
     params["c_a"] = loop["ca_pf"] * 1e-12 * (running + params["ileak_a"]) / running
     params["c_b"] = loop["cb_pf"] * 1e-12 * (running + params["ileak_b"]) / running
     if not (params["c_a"] >= capacitance and params["c_b"] >= capacitance):
         raise MeasurementError(f"a ramp sees less than CT ({params['c_a']:.4g}, {params['c_b']:.4g} "
                                f"against {capacitance:.4g} F)")
 
-    for plate, other in (("a", "b"), ("b", "a")):
-        peak = params["vhr"] + running * (params[f"td_cmp_{other}"] + params[f"td_drv_{other}"]) / params[f"c_{other}"]
-        shared = -(peak - 2 * running * params["ron"]) * capacitance / params[f"c_{plate}"]
-        params[f"vinj_{plate}"] = loop[f"vstart_{plate}_mv"] * 1e-3 - shared
-    return params, scale
+    for run, suffix in ((0, "_low"), (code, ""), (dac.CODES - 1, "_high")):
+        current = currents[run]
+        for plate, other in (("a", "b"), ("b", "a")):
+            delay = params[f"td_cmp_{other}{suffix}"] + params[f"td_drv_{other}"]
+            peak = params["vhr"] + current * delay / params[f"c_{other}"]
+            shared = -(peak - 2 * current * params["ron"]) * capacitance / params[f"c_{plate}"]
+            params[f"vinj_{plate}{suffix}"] = loops[run][f"vstart_{plate}_mv"] * 1e-3 - shared
+    return params, running / currents[code]
 
 
 def write_params(params, path, note):
@@ -173,8 +211,8 @@ def swept(text, first, last):
 
 def parameters(corner, note):
     """Block runs at the corner, the model's parameters, and their file in the corner's folder."""
-    currents, capacitance, loop = block_runs(corner)
-    params, scale = derive(currents, capacitance, loop)
+    currents, capacitance, loops = block_runs(corner)
+    params, ratio = derive(currents, capacitance, loops)
     path = corner.folder / "model_params.txt"
     write_params(params, path, note)
-    return path, params, scale, loop
+    return path, params, ratio, loops[TYP_CODE]

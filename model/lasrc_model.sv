@@ -13,15 +13,24 @@ module lasrc_model (
     real ct;           // timing capacitor, F
     real c_a, c_b;     // capacitance a plate's ramp sees, CT and the plate's own, F
     real vhr;          // trip level, V
-    real td_cmp_a;     // comparator delays from the plate's VHR crossing, s
+    real td_cmp_a;     // comparator delays from the plate's VHR crossing at mid_code, s
     real td_cmp_b;
+    real td_cmp_a_low; // the same at code 0 and code 127, whose ramps are slower and faster
+    real td_cmp_b_low;
+    real td_cmp_a_high;
+    real td_cmp_b_high;
+    real mid_code;     // the code of the middle delays
     real td_drv_a;     // drivers, comparator output to the switches' changeover, s
     real td_drv_b;
     real ron;          // grounding switch on-resistance, Ohm
     real ileak_a;      // mean off-switch leakage into a released plate, A
     real ileak_b;
-    real vinj_a;       // step that the changeover puts on a released plate, V
+    real vinj_a;       // step that the changeover puts on a released plate at mid_code, V
     real vinj_b;
+    real vinj_a_low;   // the same at code 0 and code 127
+    real vinj_b_low;
+    real vinj_a_high;
+    real vinj_b_high;
 
     function automatic real lookup(input string name, input real value, input string wanted, input real old);
         return (name == wanted) ? value : old;
@@ -54,7 +63,10 @@ module lasrc_model (
                 end else if (name == "ct" || name == "c_a" || name == "c_b" || name == "vhr" ||
                              name == "td_cmp_a" || name == "td_cmp_b" || name == "td_drv_a" ||
                              name == "td_drv_b" || name == "ron" || name == "ileak_a" ||
-                             name == "ileak_b" || name == "vinj_a" || name == "vinj_b")
+                             name == "ileak_b" || name == "vinj_a" || name == "vinj_b" ||
+                             name == "td_cmp_a_low" || name == "td_cmp_b_low" || name == "td_cmp_a_high" ||
+                             name == "td_cmp_b_high" || name == "mid_code" || name == "vinj_a_low" ||
+                             name == "vinj_b_low" || name == "vinj_a_high" || name == "vinj_b_high")
                     seen++;
                 else
                     $fatal(1, "lasrc_model: %0s: unknown parameter %0s", file, name);
@@ -64,6 +76,15 @@ module lasrc_model (
                 vhr      = lookup(name, value, "vhr",      vhr);
                 td_cmp_a = lookup(name, value, "td_cmp_a", td_cmp_a);
                 td_cmp_b = lookup(name, value, "td_cmp_b", td_cmp_b);
+                td_cmp_a_low  = lookup(name, value, "td_cmp_a_low",  td_cmp_a_low);
+                td_cmp_b_low  = lookup(name, value, "td_cmp_b_low",  td_cmp_b_low);
+                td_cmp_a_high = lookup(name, value, "td_cmp_a_high", td_cmp_a_high);
+                td_cmp_b_high = lookup(name, value, "td_cmp_b_high", td_cmp_b_high);
+                mid_code = lookup(name, value, "mid_code", mid_code);
+                vinj_a_low  = lookup(name, value, "vinj_a_low",  vinj_a_low);
+                vinj_b_low  = lookup(name, value, "vinj_b_low",  vinj_b_low);
+                vinj_a_high = lookup(name, value, "vinj_a_high", vinj_a_high);
+                vinj_b_high = lookup(name, value, "vinj_b_high", vinj_b_high);
                 td_drv_a = lookup(name, value, "td_drv_a", td_drv_a);
                 td_drv_b = lookup(name, value, "td_drv_b", td_drv_b);
                 ron      = lookup(name, value, "ron",      ron);
@@ -77,11 +98,42 @@ module lasrc_model (
         for (code = 0; code < 128; code++)
             if (!(ich[code] > 0.0))
                 $fatal(1, "lasrc_model: %0s: no positive ich_%0d", file, code);
-        if (seen != 128 + 13)
-            $fatal(1, "lasrc_model: %0s holds %0d values, not %0d", file, seen, 128 + 13);
+        if (seen != 128 + 22)
+            $fatal(1, "lasrc_model: %0s holds %0d values, not %0d", file, seen, 128 + 22);
+        if (!(mid_code >= 1.0 && mid_code <= 126.0 && mid_code == $floor(mid_code)))
+            $fatal(1, "lasrc_model: %0s: mid_code %f is no inner code", file, mid_code);
         if (!(ct > 0.0 && c_a >= ct && c_b >= ct && vhr > 0.0))
             $fatal(1, "lasrc_model: %0s: capacitances or VHR out of order", file);
     end
+
+    // A comparator's delay grows with its ramp's slope, and the changeover's step with the
+    // current it switches, so both are taken at three codes and follow the parabola in ICH
+    // through them.
+    function automatic real between(input real i, input real low, input real middle, input real high);
+        real i_low, i_mid, i_high;
+        i_low  = ich[0];
+        i_mid  = ich[int'(mid_code)];
+        i_high = ich[127];
+        return low    * (i - i_mid) * (i - i_high) / ((i_low - i_mid) * (i_low - i_high))
+             + middle * (i - i_low) * (i - i_high) / ((i_mid - i_low) * (i_mid - i_high))
+             + high   * (i - i_low) * (i - i_mid)  / ((i_high - i_low) * (i_high - i_mid));
+    endfunction
+
+    function automatic real td_a(input real i);
+        return between(i, td_cmp_a_low, td_cmp_a, td_cmp_a_high);
+    endfunction
+
+    function automatic real td_b(input real i);
+        return between(i, td_cmp_b_low, td_cmp_b, td_cmp_b_high);
+    endfunction
+
+    function automatic real step_a(input real i);
+        return between(i, vinj_a_low, vinj_a, vinj_a_high);
+    endfunction
+
+    function automatic real step_b(input real i);
+        return between(i, vinj_b_low, vinj_b, vinj_b_high);
+    endfunction
 
     // One half period, from one comparator's output edge to the other's: the charged plate
     // runs on to its peak during its comparator's and the drivers' delay, the changeover drops
@@ -107,10 +159,10 @@ module lasrc_model (
                 @(en or trim);
             end
             clk_out = 1'b1;
-            #(1e9 * half_period(ich[trim], c_a, td_cmp_a, td_drv_a, c_b, ileak_b, vinj_b, td_cmp_b));
+            #(1e9 * half_period(ich[trim], c_a, td_a(ich[trim]), td_drv_a, c_b, ileak_b, step_b(ich[trim]), td_b(ich[trim])));
             clk_out = 1'b0;
             if (en === 1'b1 && !$isunknown(trim))
-                #(1e9 * half_period(ich[trim], c_b, td_cmp_b, td_drv_b, c_a, ileak_a, vinj_a, td_cmp_a));
+                #(1e9 * half_period(ich[trim], c_b, td_b(ich[trim]), td_drv_b, c_a, ileak_a, step_a(ich[trim]), td_a(ich[trim])));
         end
     end
 

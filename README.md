@@ -29,6 +29,11 @@ EN ----------------------------------------------------------> [lasrc_loop: CT, 
 | lasrc_loop | spice/lasrc_loop.spice | CT, grounding switches NA/NB, steering switches PA/PB, two comparators, latch |
 | lasrc_cmp | spice/lasrc_cmp.spice | PMOS-input comparator with a slope lead, push-pull stage and output inverters |
 | lasrc_latch | spice/lasrc_latch.spice | NAND SR latch, start-up hold, switch drivers, output buffer |
+| lasrc_trim | rtl/lasrc_trim.sv | production-trim logic: cycle counter, synchroniser and toggle handshake, successive-approximation search, watchdog |
+| lasrc_model | model/lasrc_model.sv | real-number model of the macro for system simulation, parameters read from a file |
+
+The datasheet, doc/datasheet.md, gives the pins, the electrical table over the corners, area,
+standby current, the curves and how to integrate and trim the macro.
 
 lasrc_loop, with its two comparators and the latch, is drawn by one Magic Tcl script,
 layout/lasrc_loop.tcl, from the kit's device generators (`make layout` writes
@@ -140,8 +145,9 @@ against 20 um and no wide-line spacing fault (rules bench), and the cut plate wi
 
 ## Getting started
 
-You need the machine's tools: ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and
-`signoff`, the sign-off command that the project relies on. Two commands set everything up and
+You need the machine's tools: ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3,
+Icarus Verilog, Magic and KLayout, Yosys and OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME`, and `signoff`, the sign-off command that the project relies on. Two commands set everything up and
 run it:
 
 ```
@@ -149,7 +155,8 @@ make sim      # the whole oscillator at the typical corner, printing its figures
 make check    # the tests, the drawn core, then signoff run on every configuration in signoff/
 ```
 
-`make check` installs the Python packages of requirements.txt (pytest and klayout), runs the
+`make check` installs the Python packages of requirements.txt (pytest, klayout, cocotb and
+matplotlib), runs the
 tests, draws the timing loop (`make layout`, which needs Magic and KLayout) and then runs
 `signoff run` on each configuration, printing the wall time of each and then the open items of
 `signoff/pending`. CI runs `.ci/run`, which installs any missing system tools first and then calls
@@ -168,8 +175,11 @@ configuration of its own, `signoff/lasrc_loop.toml` (kind analog): DRC, LVS, its
 netlist in the core bench (Ron term at every corner), the project's own rule bench, and the
 planted layout fault, a cut plate wire that LVS must catch. The last line of a run is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the
-pending list `signoff/pending`, each row with its reason. While the rows for the model, the trim
-logic and its flow are open, no release can be cut.
+pending list `signoff/pending`, each row with its reason. While the supply row is open, no
+release can be cut. The planted faults are four: bit 6 of the DAC sized as 32 units (caught by
+dac_dnl, and through the model's ICH table by model_dnl), R1 and R2 swapped in lasrc_vi (caught by
+osc_typ), a cut plate wire in the drawn core (caught by LVS) and a search that keeps a bit whose
+count is too high (caught by logic_bench).
 
 To run one bench at one corner while you work:
 
@@ -184,19 +194,39 @@ cold at low supply, fast and hot at low supply, fast and cold at high supply, an
 transistors against fast and slow passives) from crossings/lasrc.toml, outside CI. The figures of
 the recorded run, failures too, are in doc/crossings.md.
 
-## Production trim (not built yet)
+## Production trim and the model
 
-The trim logic, rtl/lasrc_trim.sv, is not built yet; its rows stand in signoff/pending. It will
-count CLK_OUT cycles over WINDOW tester clocks, search TRIM[6:0] by successive approximation from
-bit 6 down, measure the found code and the next one up, keep the nearer, and raise done. The trim
-bench already runs this search on transistors, on measured frequencies.
+rtl/lasrc_trim.sv runs the production trim: it counts CLK_OUT cycles over WINDOW tester clocks,
+searches TRIM[6:0] by successive approximation from bit 6 down, measures the found code and the
+next one up, keeps the nearer and raises done. The datasheet lists its ports and parameters.
+`lasrc.count.expected_count(window, tclk_hz)` gives its target count, round(16 MHz x WINDOW /
+f_tclk), and refuses targets outside 1,500 to 40,000.
 
 The watchdog that ends a measurement with no answer must allow for the oscillator domain, not
 only for tester clocks: the closing edge of the window needs up to three oscillator periods
 (188 ns at 16 MHz) to pass the synchroniser and return, which is more than 16 clocks of a 100 MHz
-tester. It therefore waits WINDOW + 16 + ceil(0.5 us x f_tclk) tester clocks, a parameter derived
-from the tester clock, and its bench runs at the fastest supported tester clock (100 MHz) with a
-slow oscillator.
+tester. It therefore waits WINDOW + 16 + ceil(0.5 us x f_tclk) tester clocks, derived from the
+TCLK_HZ parameter, and its bench runs at a 100 MHz tester clock with a slow oscillator.
+
+The logic bench (benches/logic.py) runs the logic around the real-number model in cocotb on
+Icarus: convergence within 0.4% at each corner's model parameters, a dead oscillator, a fast die
+that saturates the counter, a 100 MHz tester clock with the slow_cold model and with a die near
+6 MHz, and reset in the middle of a search; and a plain Icarus test that counts unknown output
+bits after reset, with the oscillator running and stopped. The flow bench (benches/flow.py) takes
+the logic through the kit's stock OpenROAD flow (flow/config.mk, at TCLK_HZ 100 MHz and WINDOW
+12,800) and times the routed design at the slow and fast libraries, each alone, with a 5% derate.
+The constraints put the two clocks in asynchronous groups, so the crossings themselves are not
+timed; the held count is stable for at least two tester clocks before it is read.
+
+model/lasrc_model.sv follows the period equation term by term. The model bench takes its
+parameters at each corner from the DAC deck (ICH for every code), the kit's model of the drawn
+timing capacitor and the loop cell deck on the real plate ramp (delays, start levels, Ron,
+leakage and plate capacitances; the comparator delays and the changeover's step at codes 0, 57
+and 127, since they grow with the charging current), writes them to a file, runs the model in
+Icarus and the whole oscillator on transistors at the typical trim code, and prints their
+difference. The model_sweep bench runs all 128 codes for the frequency
+curve and the model's DNL in frequency. `make model-params` copies the three corners' parameter
+files into tests/cases for the logic bench.
 
 ## Benches
 
@@ -214,6 +244,11 @@ slow oscillator.
 | jitter | deck, benches/jitter.sp | period jitter, an estimate from .noise |
 | cmp | deck, benches/cmp.sp | one comparator, biased by a cascoded sink as in lasrc_vi, on a slow ramp and on the plate's 7.5 mV/ns ramp from -VHR, loaded by the gates that SETB drives and 40 fF of wire: trip level (its 20-seed sigma is the offset), gain, delay, current |
 | core | deck, benches/core.sp (signoff/lasrc_loop.toml) | the drawn timing loop alone, extracted, with kit-mirror bias: Ron term |
+| standby | deck, benches/standby.sp | supply current and CLK_OUT with EN low, from rest |
+| model | command, benches/model.py | the model's parameters from the dac and loopcell decks, the model in Icarus and the whole oscillator at the typical trim code: error_pct |
+| model_sweep | command, benches/model_sweep.py | the model's parameters again, all 128 codes in Icarus: DNL, smallest and largest step of the frequency |
+| logic | command, benches/logic.py (no corners) | cocotb cases of the trim logic around the model, and the reset test: failures, unknown_outputs |
+| flow | command, benches/flow.py (no corners) | lasrc_trim through the stock OpenROAD flow: violations, setup and hold slack at slow and fast with a 5% derate |
 | rules | command, python3 -m lasrc.rules (signoff/lasrc_loop.toml) | on the drawn GDS, the largest distance from an N+ area outside a well to a substrate tie (the kit's LU.b, at most 20 um) and the spacing faults beside wide lines on Metal1 to Metal5 and TopMetal2 |
 
 Every whole-oscillator run starts from an operating point with the latch in a defined state and

@@ -368,3 +368,54 @@ dac_unit, loop and osc benches):
 - Steering switches dropped 13 to 37 mV and the unit and cascode margins were unequal: the switches
   were widened to 0.5 um a unit and the cascode bias rebalanced for equal margins at slow_cold.
 
+
+## Standby current from an operating point
+
+What failed: the first standby deck (EN low, `signoff sim signoff/lasrc.toml standby --corner
+typ,slow_cold,fast_hot`) started from an operating point. At typ ngspice reported "Dynamic gmin
+stepping failed", and the three corners took 6 minutes 42 seconds for a 2 us transient.
+
+Cause: with EN low every branch is off, so many nodes have no DC path but junction leakage, and
+the operating point has no well-defined solution.
+
+Fix: the deck starts from rest with the supply ramped over 100 ns and takes the current over the
+second microsecond. The same three corners then took 47 seconds: 0.053, 0.021 and 0.94 uA at
+typ, slow_cold and fast_hot (against 0.038 and 0.94 uA at typ and fast_hot from the operating
+point).
+
+## Model's charging current from the DAC table
+
+What failed: the first model bench took ICH for each code straight from the DAC deck (DC, output
+through a PA replica into 0 V). At typ the DAC deck gives 27.544 uA at code 57, while the loop
+cell deck's mean charging current was 27.422 uA, 0.44% less, so the model sat about 0.4% from the
+transistors against a 0.5% row. At slow_cold and fast_hot the two agreed within 0.06%, and loop
+cell runs at codes 0 and 127 at typ agreed with the DAC table within 0.06% too
+(`signoff sim` of the loop cell deck with the trim sources set to those codes).
+
+Cause: the loop cell deck averaged ICH over a fixed 100 ns, 1.6 periods at typ. ICH's node steps
+at each changeover, and a window that is not a whole number of cycles weighs those steps
+unevenly. The same error sat in the plate capacitances that the deck derives from ICH, so the
+ramp times were right and only the current was off.
+
+Fix: the loop cell deck takes ICH and VHR over one whole cycle, from A's comparator edge to its
+next. It then reads 27.544 uA at typ, the DAC table's figure, and the model takes the DAC table as
+it is (the model bench prints the ratio of the two as ich_ratio: 1.0000 at typ).
+
+## Model's reach at the end codes
+
+What failed: with every term taken at code 57 alone, the model's sweep at typ gave
+f(127)/f(57) - 1 = 26.37% and f(0)/f(57) - 1 = -22.21%, where the transistors' range bench gives
+24.69% and -22.44% (CI run of c2092f8). With the comparator delays taken at three codes, the
+model overshot the other way: 23.88% and -21.96%.
+
+Cause: two terms move with the charging current. The comparator delay grows with the ramp's
+slope, 0.50, 0.58 and 0.84 ns at codes 0, 57 and 127 (loop cell deck at typ, comparator A), since
+the slope lead cancels the linear stages' lag at one slope only. And the released plate's start
+level moves by only about two thirds of what the plate-sharing term gives for the larger peak:
+from code 57 to code 127 it falls by 2.2 mV, where the term gives 3.4 mV, so the changeover's own
+step is not a constant either.
+
+Fix: the model bench runs the loop cell deck at codes 0, 57 and 127, and the model takes both the
+comparator delays and the changeover's step at those codes, on a parabola in ICH through them.
+The code-0 run is lengthened to 520 ns, since at slow_cold its last measured event falls past the
+deck's 400 ns.

@@ -1,0 +1,182 @@
+# lasrc datasheet
+
+lasrc is a trimmed 16 MHz RC oscillator for a microcontroller's system clock, delivered as a hard
+macro on IHP SG13G2 for a 1.2 V core supply (1.08 to 1.32 V, -40 to 85 C). After a production
+trim at 27 C and 1.2 V its frequency lies within 0.4% of 16.00 MHz. It needs a 0.40 V reference
+and a 7-bit trim code, and it draws about 383 uA while running at 16 MHz.
+
+The timing loop is a floating-capacitor relaxation oscillator. One MIM capacitor floats between
+two plates: a DAC current charges one plate up to VHR (0.10 V) while the other is grounded, and
+when the latch flips, the charged plate is grounded and the released one drops to minus VHR, so
+no discharge time enters the period. VHR and the charging current both come from the reference
+through the same rppd string, so the frequency is set by that string, the capacitor and the
+DAC's mirror ratio, to first order f = m(code) / (4 R2 CT).
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V core supply and ground |
+| EN | input | enable, active high; low powers every branch down |
+| VREF | input | 0.40 V reference; the macro draws no DC current from it |
+| TRIM0..TRIM6 | input | trim code, binary, TRIM6 the most significant bit; static while running |
+| CLK_OUT | output | clock, full swing, for 50 fF plus one standard-cell inverter |
+
+## Electrical characteristics
+
+Each figure gives the least and greatest value over the three sign-off corners: typ (tt, 1.2 V,
+27 C), slow_cold (ss with worst-case passives, 1.08 V, -40 C) and fast_hot (ff with best-case
+passives, 1.32 V, 85 C), unless a condition is named. The timing loop is the drawn core's
+extracted netlist in every whole-oscillator run; the op-amp, V-to-I block and DAC are schematics.
+Runs:
+
+- [CI] `signoff run signoff/lasrc.toml` in the CI run on a clean clone of commit c2092f8
+  (2026-12-25); the circuit has not changed since.
+- [model] `signoff sim signoff/lasrc.toml model --corner typ,slow_cold,fast_hot` and
+  [sweep] `make datasheet-data` (model_sweep and dac benches), 2026-12-25.
+- [standby] `signoff sim signoff/lasrc.toml standby --corner typ,slow_cold,fast_hot`, 2026-12-25.
+
+| parameter | condition | min | max | unit | basis | run |
+|---|---|---|---|---|---|---|
+| Frequency at the typical trim code (57) | typ | 16.007 | 16.007 | MHz | extracted loop | CI |
+| Frequency at the typical trim code (57) | every corner | 13.584 | 19.574 | MHz | extracted loop | CI |
+| Trimmed frequency error | 27 C, 1.2 V, each process corner | -0.095 | 0.082 | % | extracted loop | CI |
+| Drift from the 27 C trim | -40 to 85 C, 1.2 V | -0.75 | 1.71 | % | extracted loop | CI |
+| Frequency change with supply | 1.08 to 1.32 V, 27 C, trimmed | -1.02 | 0.66 | % | extracted loop | CI |
+| Trim step, largest, as share of frequency | every corner | 0.524 | 0.544 | % | schematic (DAC at DC) | CI |
+| Trim DAC DNL, largest | every corner | 0.0005 | 0.029 | LSB | schematic (DAC at DC) | CI |
+| Trim DAC DNL, largest, 20 mismatch seeds | typ | 0.011 | 0.118 | LSB | schematic (DAC at DC) | CI |
+| Trim reach, code 0 against code 57 | every corner | -22.72 | -22.44 | % | extracted loop | CI |
+| Trim reach, code 127 against code 57 | every corner | 24.69 | 24.99 | % | extracted loop | CI |
+| Untrimmed spread, sigma over mean | typ, code 57, 20 seeds | | 1.26 | % | extracted loop | CI |
+| Duty cycle | every corner | 50.97 | 51.59 | % | extracted loop | CI |
+| First full-swing edge after EN | every corner | 511 | 540 | ns | extracted loop | CI |
+| Supply current, running | typ, trimmed to 16 MHz | | 383 | uA | extracted loop | CI |
+| Standby current, EN low | every corner | 0.021 | 0.94 | uA | extracted loop | standby |
+| Period jitter, rms (estimate from .noise) | every corner | 62 | 70 | ps | extracted loop | CI |
+| V-to-I loop phase margin | every corner | 56.7 | 69.7 | deg | schematic | CI |
+| Model frequency against transistors | code 57, every corner | 0.043 | 0.070 | % | model | model |
+| Model DNL in frequency, all 128 codes | every corner | 0.034 | 0.038 | LSB | model | sweep |
+
+The supply figure misses the specification's 0.75% at slow_cold (-1.02% at 1.08 V): the latch
+and switch drivers, whose delay follows the supply, hold about half of it, and the regulated rail
+for the timing loop that cures it is not built yet. The stretch figures of the specification are
+also missed: jitter (30 ps) and drift within 1.5% (1.71% at slow_cold at -40 C). The jitter
+figure is an estimate from .noise, since ngspice has no periodic noise analysis.
+
+The standby current is taken from a transient that starts from rest with EN low, over its second
+microsecond. CLK_OUT stays below 6 uV there at every corner.
+
+## Area
+
+The drawn timing loop (capacitor, switches, comparators and latch) measures 24,741 um2, from
+signoff's LVS of the drawn core (`signoff run signoff/lasrc_loop.toml`, CI run of c2092f8). The
+op-amp, V-to-I block and DAC are not drawn yet. `python3 -m lasrc.area 24741` sums the device
+footprints of their netlists (19,105 um2) and scales them by the drawn core's own ratio of area to
+footprint (4.12), which gives about 78,700 um2 more and about 103,500 um2 for the whole macro. The
+DAC's regular unit array should pack closer than the core, so this estimate is high.
+
+## Curves
+
+![Frequency against trim code](frequency_code.png)
+
+Frequency against trim code from the model at each corner ([sweep] run). At code 127 the model
+reads 26.4% above code 57 at typ, where the transistors give 24.7% (range bench, [CI] run); the
+curve is the model's, not a measurement.
+
+![Trimmed frequency against temperature](frequency_temperature.png)
+
+Trimmed at 27 C and 1.2 V, then moved in temperature at 1.2 V ([drift] run of
+`make datasheet-data`, extracted loop).
+
+![Trimmed frequency against supply](frequency_supply.png)
+
+Trimmed at 1.2 V and 27 C, then moved in supply at 27 C ([supply] run of `make datasheet-data`,
+extracted loop). The dotted lines are the specification's 0.75%.
+
+![Trim DAC DNL](dac_dnl.png)
+
+DNL of every step of the trim DAC, its current measured at DC through a replica of the steering
+switch ([sweep] run, schematic).
+
+![The drawn timing loop](lasrc_loop_layout.png)
+
+The drawn timing loop (`make layout-png`).
+
+The curves are written by `make datasheet-plots` (doc/plots.py) from the runs of
+`make datasheet-data`.
+
+## Integration
+
+**Supply and reference.** Feed VDD from the core supply with local decoupling. VREF must be
+0.40 V; the frequency does not depend on it to first order, since VHR and the charging current
+both follow it, but the comparators' and DAC's operating points do. VREF drives only an op-amp
+input gate; every bench feeds it through 1 kOhm.
+
+**Enable.** Raise EN with the supply up and VREF settled. The bias settles, a start-up timer of
+about 0.5 us holds both plates grounded, and the first full-swing edge follows within 0.54 us of
+EN at every corner. With EN low every branch is off and CLK_OUT is low.
+
+**Trim.** TRIM[6:0] raises the frequency with the code, by at most 0.55% a step. Code 57 is the
+typical die's 16 MHz; the slow process corner trims near code 107 and the fast one near code 12.
+Hold the code static while the clock is in use; the trim logic below waits SETTLE tester clocks
+after each change before it counts.
+
+**Production trim logic.** rtl/lasrc_trim.sv runs the trim on the tester. It counts CLK_OUT
+cycles over WINDOW tester clocks, searches the code by successive approximation from TRIM6 down,
+keeping a bit while the count stays at or below the target, then measures the found code and the
+next one up and keeps the nearer. It returns the code on trim with done, and the kept code's count.
+
+| port | direction | function |
+|---|---|---|
+| tclk | input | tester clock, up to 100 MHz |
+| rst_n | input | reset, active low, asynchronous |
+| start | input | a rising edge starts a search (tclk domain) |
+| osc_clk | input | CLK_OUT of the macro |
+| target[15:0] | input | expected count for 16 MHz, read at start |
+| trim[6:0] | output | code under test, then the kept code |
+| done | output | high once the search has ended, until the next start |
+| error | output | high with done when a count did not return |
+| count[15:0] | output | the kept code's count, 0 after an error |
+
+| parameter | default | meaning |
+|---|---|---|
+| WINDOW | 128 | tester clocks a measurement window |
+| TCLK_HZ | 1,000,000 | tester clock frequency in Hz, for the watchdog |
+| SETTLE | 16 | tester clocks between a code change and the window |
+
+The count crosses into the tester's clock domain through a two-flop synchroniser and a toggle,
+and saturates at 65,535. If no count returns within WINDOW + 16 + ceil(0.5 us x TCLK_HZ) tester
+clocks of the window's opening, the search ends with count 0, done and error, and trim holds the
+code it was measuring. A search takes nine measurements.
+
+**Expected count.** Give target = round(16 MHz x WINDOW / f_tclk), as
+`lasrc.count.expected_count(window, tclk_hz)` computes it. It refuses a window whose target lies
+outside 1,500 to 40,000 counts: below 1,500 one count is more than 0.07% of the frequency, and
+above 40,000 a fast die could saturate the counter. WINDOW 128 at 1 MHz gives 2,048 counts
+(0.05% a count); at a 100 MHz tester clock use WINDOW 12,800.
+
+The logic has been through the kit's stock OpenROAD flow at TCLK_HZ 100 MHz and WINDOW 12,800
+(flow bench): no routing or antenna violation, and positive setup and hold slack at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate, tclk at 10 ns and osc_clk at
+20 ns. The two clocks are asynchronous groups, so the crossings are not timed; the held count is
+read two tester clocks after its toggle, and its widest path measured 6.3 ns at the slow corner.
+
+## Model
+
+model/lasrc_model.sv is a real-number SystemVerilog model of the macro (en, trim[6:0],
+clk_out) for system simulation in Icarus or any simulator with `real` support. Each half period
+follows the period equation term by term: the charged plate runs on to its peak during its
+comparator's and the drivers' delays, the changeover drops the released plate to minus that peak
+(less two Ron drops, shared with the plate's own capacitance, plus the changeover's own step), and
+the released plate ramps to VHR at (ICH + Ileak) over its capacitance. Name its parameter file
+with `+lasrc_params=FILE`; tests/cases/model_params_typ.txt, model_params_slow_cold.txt and
+model_params_fast_hot.txt hold the three corners (`make model-params` writes them again).
+
+The parameters come from block simulations at the same corner: ICH for all 128 codes from the DAC
+deck; the timing capacitor from the kit's model of the drawn capacitor; and the plate
+capacitances, driver delays, Ron and leakage from the loop cell deck on the real plate ramp at
+code 57. The comparator delays and the changeover's step on the released plate grow with the
+charging current, so the loop cell deck also runs at codes 0 and 127, and the model takes both on
+a parabola in ICH through the three codes. Start-up, the output buffer and noise are not
+modelled, and the model's duty cycle is taken between the comparators' edges, not at CLK_OUT.
