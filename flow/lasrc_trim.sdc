@@ -7,8 +7,14 @@ create_clock -name osc_clk -period 20.0 [get_ports osc_clk]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
-# Cross only through the window and answer synchronisers
-set_clock_groups -asynchronous -group tclk -group osc_clk
+# The clocks are asynchronous: the window and the answer cross through synchronisers, and the
+# held count is read two tester clocks after its toggle arrives. Bound every crossing to one
+# tester period of data path, so no later change can stretch one past that, and drop hold
+# across, which no common edge defines.
+set_max_delay 10.0 -ignore_clock_latency -from [get_clocks tclk] -to [get_clocks osc_clk]
+set_max_delay 10.0 -ignore_clock_latency -from [get_clocks osc_clk] -to [get_clocks tclk]
+set_false_path -hold -from [get_clocks tclk] -to [get_clocks osc_clk]
+set_false_path -hold -from [get_clocks osc_clk] -to [get_clocks tclk]
 
 # Drive and load as the tester and the neighbours do
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]

@@ -14,7 +14,7 @@ DETAIL = re.compile(r"\t(srcs|comment): .*")
 BOX = re.compile(r"\tbbox = \(.*\) - \(.*\) on Layer \S+")
 
 # lines of OpenSTA's end-format check report
-GROUP = re.compile(r"(max_delay/setup|min_delay/hold) group (\S+)")
+GROUP = re.compile(r"(max_delay/setup|min_delay/hold) group (\S.*)")
 HEADING = re.compile(r"\s+Required\s+Actual|Endpoint\s+Delay\s+Delay\s+Slack|-+")
 ROW = re.compile(r"(\S+) \([^()]+\)\s+(\S+)\s+(\S+)\s+(\S+) \((MET|VIOLATED)\)")
 KINDS = {"max_delay/setup": "setup", "min_delay/hold": "hold"}

@@ -40,6 +40,13 @@ def test_setup_and_hold_are_not_swapped():
     assert slacks == {"setup": 5.0, "hold": 0.1}
 
 
+def test_group_named_in_two_words():
+    # a set_max_delay between the clocks makes a group 'path delay'
+    text = group("max_delay/setup", "path delay", 2.5) + group("max_delay/setup", "tclk", 4.0) + \
+        group("min_delay/hold", "tclk", 0.2)
+    assert flow.worst_slacks(text) == {"setup": 2.5, "hold": 0.2}
+
+
 def test_worse_setup_of_two_groups_in_both_orders():
     hold = group("min_delay/hold", "tclk", 0.3)
     first = group("max_delay/setup", "tclk", 2.5)

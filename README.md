@@ -215,8 +215,8 @@ that saturates the counter, a 100 MHz tester clock with the slow_cold model and 
 bits after reset, with the oscillator running and stopped. The flow bench (benches/flow.py) takes
 the logic through the kit's stock OpenROAD flow (flow/config.mk, at TCLK_HZ 100 MHz and WINDOW
 12,800) and times the routed design at the slow and fast libraries, each alone, with a 5% derate.
-The constraints put the two clocks in asynchronous groups, so the crossings themselves are not
-timed; the held count is stable for at least two tester clocks before it is read.
+The constraints bound every path between the two clocks to 10 ns of data path with no hold
+check; the held count is stable for at least two tester clocks before it is read.
 
 model/lasrc_model.sv follows the period equation term by term. The model bench takes its
 parameters at each corner from the DAC deck (ICH for every code), the kit's model of the drawn

@@ -159,8 +159,9 @@ above 40,000 a fast die could saturate the counter. WINDOW 128 at 1 MHz gives 2,
 The logic has been through the kit's stock OpenROAD flow at TCLK_HZ 100 MHz and WINDOW 12,800
 (flow bench): no routing or antenna violation, and positive setup and hold slack at the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate, tclk at 10 ns and osc_clk at
-20 ns. The two clocks are asynchronous groups, so the crossings are not timed; the held count is
-read two tester clocks after its toggle, and its widest path measured 6.3 ns at the slow corner.
+20 ns. Every path between the two clocks is bounded to 10 ns of data path and has no hold check,
+since the clocks share no edge; the widest, from the held count to the trim register, leaves
+3.6 ns to spare at the slow corner.
 
 ## Model
 
