@@ -67,7 +67,7 @@ come from the second review, held after the first circuit landed.
      - Each half period is CT_eff(Vtrip - Vstart)/(ICH + Ileak) + td_cmp + td_drv, with start
        level, leakage and driver delay from the loopcell bench.
      - model_agreement row at every corner (model bench)
-     - Closed: the model holds injection and Ron in its start levels and leakage and driver delay as their own terms, all from the loop cell deck at the corner; it lies 0.043 to 0.070% from the transistors at code 57 (model bench at the three corners, 2026-12-25).
+     - Closed: the model holds injection and Ron in its start levels and leakage and driver delay as their own terms, all from the loop cell deck at the corner; it lies 0.035 to 0.065% from the transistors at code 57 (model bench at the three corners, 2026-12-25, commit e603b76).
    * - R8
      - A full search repeated in trim, drift and supply costs about 54 whole-circuit transients a
        corner, far beyond the CI time.
@@ -145,10 +145,10 @@ come from the second review, held after the first circuit landed.
      - High
      - Corrected start and trip levels in the period equation.
      - model_agreement row
-     - Closed: model/lasrc_model.sv takes VHR as the trip level with the offset in the measured delays, the partner's peak with its delays, and the start as minus that peak less two Ron drops, shared with the plate's capacitance; tests/test_model.py checks the delay entering twice and the Ron term of 4 Ron CT; 0.043 to 0.070% from the transistors.
+     - Closed: model/lasrc_model.sv takes VHR as the trip level with the offset in the measured delays, the partner's peak with its delays, and the start as minus that peak less two Ron drops, shared with the plate's capacitance; tests/test_model.py checks the delay entering twice and the Ron term of 4 Ron CT; 0.035 to 0.065% from the transistors.
    * - R17
      - The model's comparator delay came from a fixed ramp and bias.
      - Medium
      - Delays, start levels, Ron and leakage from the loop cell run at the same corner.
      - model_agreement row at fast_hot
-     - Closed: the model bench runs the loop cell deck at each corner with its real bias and plate ramp for delays, start levels, Ron and leakage; 0.043% from the transistors at fast_hot.
+     - Closed: the model bench runs the loop cell deck at each corner with its real bias and plate ramp for delays, start levels, Ron and leakage, the comparator delays and the changeover step at codes 0, 57 and 127; 0.035% from the transistors at fast_hot.

@@ -32,8 +32,11 @@ Runs:
 
 - [CI] `signoff run signoff/lasrc.toml` in the CI run on a clean clone of commit c2092f8
   (2026-12-25); the circuit has not changed since.
-- [model] `signoff sim signoff/lasrc.toml model --corner typ,slow_cold,fast_hot` and
-  [sweep] `make datasheet-data` (model_sweep and dac benches), 2026-12-25.
+- [model] `signoff sim signoff/lasrc.toml model model_sweep --corner typ,slow_cold,fast_hot`,
+  2026-12-25, commit e603b76.
+- [sweep], [drift] and [supply]: the three runs of `make datasheet-data` (model_sweep and dac;
+  drift at -40, -10, 27, 55 and 85 C; supply at 1.08, 1.14, 1.2, 1.26 and 1.32 V), 2026-12-25;
+  the drift and supply points at -40, 85 C and 1.08, 1.32 V repeat the [CI] figures.
 - [standby] `signoff sim signoff/lasrc.toml standby --corner typ,slow_cold,fast_hot`, 2026-12-25.
 
 | parameter | condition | min | max | unit | basis | run |
@@ -55,8 +58,8 @@ Runs:
 | Standby current, EN low | every corner | 0.021 | 0.94 | uA | extracted loop | standby |
 | Period jitter, rms (estimate from .noise) | every corner | 62 | 70 | ps | extracted loop | CI |
 | V-to-I loop phase margin | every corner | 56.7 | 69.7 | deg | schematic | CI |
-| Model frequency against transistors | code 57, every corner | 0.043 | 0.070 | % | model | model |
-| Model DNL in frequency, all 128 codes | every corner | 0.034 | 0.038 | LSB | model | sweep |
+| Model frequency against transistors | code 57, every corner | 0.035 | 0.065 | % | model | model |
+| Model DNL in frequency, all 128 codes | every corner | 0.137 | 0.158 | LSB | model | model |
 
 The supply figure misses the specification's 0.75% at slow_cold (-1.02% at 1.08 V): the latch
 and switch drivers, whose delay follows the supply, hold about half of it, and the regulated rail
@@ -80,9 +83,10 @@ DAC's regular unit array should pack closer than the core, so this estimate is h
 
 ![Frequency against trim code](frequency_code.png)
 
-Frequency against trim code from the model at each corner ([sweep] run). At code 127 the model
-reads 26.4% above code 57 at typ, where the transistors give 24.7% (range bench, [CI] run); the
-curve is the model's, not a measurement.
+Frequency against trim code from the model at each corner ([sweep] run). At typ the model reads
+-22.38% at code 0 and +24.56% at code 127 against code 57, where the transistors give -22.44% and
++24.69% (range bench, [CI] run). The model's DNL in frequency, 0.14 to 0.16 LSB, is mostly the
+curve's own compression: the fixed delays are a larger share of the shorter periods at high codes.
 
 ![Trimmed frequency against temperature](frequency_temperature.png)
 
