@@ -5,7 +5,9 @@ The plan of lasrc was reviewed before any circuit was drawn, by reading and hand
 against the specification and the locked limits. Each row below is a failing case that the review
 showed, the fix taken into the plan, the test or run that shows it closed, and its state. The states
 name the signoff run of the CI run of 2026-12-25 (`signoff run signoff/lasrc.toml` on 8 cores, clean
-   clone of commit c2092f8) on the design whose timing loop is the drawn core's extraction. R12 to R17
+clone of commit c2092f8) on the design whose timing loop is the drawn core's extraction; the states
+of R7, R8, R9, R16, R17 and S1 name the CI run of commit a08b521, which added the model, the trim
+logic and its flow and gave the same transistor figures. R12 to R17
 come from the second review, held after the first circuit landed.
 
 .. list-table::
@@ -67,7 +69,7 @@ come from the second review, held after the first circuit landed.
      - Each half period is CT_eff(Vtrip - Vstart)/(ICH + Ileak) + td_cmp + td_drv, with start
        level, leakage and driver delay from the loopcell bench.
      - model_agreement row at every corner (model bench)
-     - Closed: the model holds injection and Ron in its start levels and leakage and driver delay as their own terms, all from the loop cell deck at the corner; it lies 0.035 to 0.065% from the transistors at code 57 (model bench at the three corners, 2026-12-25, commit e603b76).
+     - Closed: the model holds injection and Ron in its start levels and leakage and driver delay as their own terms, all from the loop cell deck at the corner; it lies 0.035 to 0.065% from the transistors at code 57 (model_agreement row, CI run of a08b521).
    * - R8
      - A full search repeated in trim, drift and supply costs about 54 whole-circuit transients a
        corner, far beyond the CI time.
@@ -76,7 +78,7 @@ come from the second review, held after the first circuit landed.
        the DAC's unit count and try one neighbour; transients start from an operating point and
        last 0.5 us.
      - wall time of each configuration, printed by CI
-     - Closed: .ci/run took 26 minutes 7 seconds on a clean clone (signoff/lasrc.toml 1,441 s, signoff/lasrc_loop.toml 121 s), with settled runs of 0.5 us at a 0.5 ns step and the DC DAC table dropped from drift and supply (doc/failures.md).
+     - Open again: .ci/run took 26 minutes 7 seconds on a clean clone of c2092f8, with settled runs of 0.5 us at a 0.5 ns step and the DC DAC table dropped from drift and supply (doc/failures.md); with the model, logic and flow benches and their faults it took 38 minutes 48 seconds on a clean clone of a08b521 (spec checks 1,746 s, bound by the cores; faults 479 s). Listed as ci_time in signoff/pending.
    * - R9
      - The trim logic hangs without an oscillator, and a 16-bit count wraps on a long window.
      - High

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 from lasrc import TYP_CODE, bench, dac, spice
 from lasrc.measure import MeasurementError
@@ -101,22 +102,24 @@ def block_runs(corner):
     """Run the DAC deck, the timing capacitor alone and the loop cell deck at the corner, the last
     at each of LOOP_CODES; returns the DAC's currents by code, CT in F and the loop cell's figures
     by code."""
-    spice.run(corner, "model_dac", deck_body(DAC_DECK, corner.netlist))
-    currents = dac.read_codes(corner.folder / "dac_codes.txt")
-
     width, length = timing_capacitor(corner.netlist)
-    text = spice.run(corner, "model_ct", "\n".join([
-        f"XCT top 0 cap_cmim w={width} l={length}",
-        "Vtop top 0 0",
-        ".control", "op", "let ct_pf = 1e12 * @c.xct.c1[capacitance]", "print ct_pf", ".endc"]))
-    capacitance = printed(text, ("ct_pf",))["ct_pf"] * 1e-12
-
     cells = f'.include "{os.path.expandvars(bench.STDCELLS)}"\n'
-    body = deck_body(LOOP_DECK, corner.netlist)
-    loops = {}
+    loop = deck_body(LOOP_DECK, corner.netlist)
+    decks = {
+        "model_dac": deck_body(DAC_DECK, corner.netlist),
+        "model_ct": "\n".join([f"XCT top 0 cap_cmim w={width} l={length}", "Vtop top 0 0", ".control", "op",
+                               "let ct_pf = 1e12 * @c.xct.c1[capacitance]", "print ct_pf", ".endc"]),
+    }
     for code in LOOP_CODES:
-        text = spice.run(corner, f"model_loop_code{code}", cells + lengthened(at_code(body, code), code))
-        loops[code] = printed(text, LOOP_FIGURES)
+        decks[f"model_loop_code{code}"] = cells + lengthened(at_code(loop, code), code)
+
+    # the decks share nothing but the folder's inputs: run them side by side, one thread each
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        texts = dict(zip(decks, pool.map(lambda name: spice.run(corner, name, decks[name]), decks)))
+
+    currents = dac.read_codes(corner.folder / "dac_codes.txt")
+    capacitance = printed(texts["model_ct"], ("ct_pf",))["ct_pf"] * 1e-12
+    loops = {code: printed(texts[f"model_loop_code{code}"], LOOP_FIGURES) for code in LOOP_CODES}
     return currents, capacitance, loops
 
 

@@ -30,14 +30,11 @@ passives, 1.32 V, 85 C), unless a condition is named. The timing loop is the dra
 extracted netlist in every whole-oscillator run; the op-amp, V-to-I block and DAC are schematics.
 Runs:
 
-- [CI] `signoff run signoff/lasrc.toml` in the CI run on a clean clone of commit c2092f8
-  (2026-12-25); the circuit has not changed since.
-- [model] `signoff sim signoff/lasrc.toml model model_sweep --corner typ,slow_cold,fast_hot`,
-  2026-12-25, commit e603b76.
+- [CI] `signoff run signoff/lasrc.toml` and `signoff run signoff/lasrc_loop.toml` in the CI run
+  on a clean clone of commit a08b521 (2026-12-25).
 - [sweep], [drift] and [supply]: the three runs of `make datasheet-data` (model_sweep and dac;
   drift at -40, -10, 27, 55 and 85 C; supply at 1.08, 1.14, 1.2, 1.26 and 1.32 V), 2026-12-25;
   the drift and supply points at -40, 85 C and 1.08, 1.32 V repeat the [CI] figures.
-- [standby] `signoff sim signoff/lasrc.toml standby --corner typ,slow_cold,fast_hot`, 2026-12-25.
 
 | parameter | condition | min | max | unit | basis | run |
 |---|---|---|---|---|---|---|
@@ -55,11 +52,11 @@ Runs:
 | Duty cycle | every corner | 50.97 | 51.59 | % | extracted loop | CI |
 | First full-swing edge after EN | every corner | 511 | 540 | ns | extracted loop | CI |
 | Supply current, running | typ, trimmed to 16 MHz | | 383 | uA | extracted loop | CI |
-| Standby current, EN low | every corner | 0.021 | 0.94 | uA | extracted loop | standby |
+| Standby current, EN low | every corner | 0.021 | 0.94 | uA | extracted loop | CI |
 | Period jitter, rms (estimate from .noise) | every corner | 62 | 70 | ps | extracted loop | CI |
 | V-to-I loop phase margin | every corner | 56.7 | 69.7 | deg | schematic | CI |
-| Model frequency against transistors | code 57, every corner | 0.035 | 0.065 | % | model | model |
-| Model DNL in frequency, all 128 codes | every corner | 0.137 | 0.158 | LSB | model | model |
+| Model frequency against transistors | code 57, every corner | 0.035 | 0.065 | % | model | CI |
+| Model DNL in frequency, all 128 codes | every corner | 0.137 | 0.158 | LSB | model | CI |
 
 The supply figure misses the specification's 0.75% at slow_cold (-1.02% at 1.08 V): the latch
 and switch drivers, whose delay follows the supply, hold about half of it, and the regulated rail
@@ -68,12 +65,12 @@ also missed: jitter (30 ps) and drift within 1.5% (1.71% at slow_cold at -40 C).
 figure is an estimate from .noise, since ngspice has no periodic noise analysis.
 
 The standby current is taken from a transient that starts from rest with EN low, over its second
-microsecond. CLK_OUT stays below 6 uV there at every corner.
+microsecond (standby bench). CLK_OUT stays below 6 uV there at every corner.
 
 ## Area
 
 The drawn timing loop (capacitor, switches, comparators and latch) measures 24,741 um2, from
-signoff's LVS of the drawn core (`signoff run signoff/lasrc_loop.toml`, CI run of c2092f8). The
+signoff's LVS of the drawn core (`signoff run signoff/lasrc_loop.toml`, [CI] run). The
 op-amp, V-to-I block and DAC are not drawn yet. `python3 -m lasrc.area 24741` sums the device
 footprints of their netlists (19,105 um2) and scales them by the drawn core's own ratio of area to
 footprint (4.12), which gives about 78,700 um2 more and about 103,500 um2 for the whole macro. The
