@@ -164,12 +164,13 @@ make check    # the tests, the drawn core, then signoff run on every configurati
 matplotlib), runs the tests, draws the timing loop (`make layout`, which needs Magic and KLayout) and then runs
 `signoff run` on each configuration, printing the wall time of each and then the open items of
 `signoff/pending`. CI runs `.ci/run`, which installs any missing system tools first and then calls
-`make check`. In the CI run on a clean clone (8 cores, 2026-12-25, commit a08b521) the whole of
-`.ci/run` took 38 minutes 48 seconds, with 2,226 s for signoff/lasrc.toml (1,746 s of spec checks and 479 s
-for the four faults) and 97 s for signoff/lasrc_loop.toml. That is over the plan's 30-minute aim
-and stands in signoff/pending: the spec checks are bound by the machine's cores, and the model's
-block runs and the flow added about 390 s to them. The model benches have since run their decks
-side by side, which shortens the model fault but not the spec checks.
+`make check`. In the CI run on a clean clone (8 cores, 2026-12-25, commit b4c463b) the whole of
+`.ci/run` took 30 minutes 34 seconds, with 1,721 s for signoff/lasrc.toml (1,545 s of spec checks
+and 175 s for the four faults) and 107 s for signoff/lasrc_loop.toml; its results table is the
+one above, figure for figure. That is just over the plan's 30-minute aim and stands in
+signoff/pending: the spec checks are bound by the machine's cores, and the model's block runs and
+the flow added to them. The run of a08b521, before the model benches ran their decks side by side,
+took 38 minutes 48 seconds.
 
 ## Sign-off
 
