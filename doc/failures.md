@@ -419,3 +419,19 @@ Fix: the model bench runs the loop cell deck at codes 0, 57 and 127, and the mod
 comparator delays and the changeover's step at those codes, on a parabola in ICH through them.
 The code-0 run is lengthened to 520 ns, since at slow_cold its last measured event falls past the
 deck's 400 ns.
+
+## CI time with the model, logic and flow
+
+What failed: with the model, model_sweep, standby, logic and flow benches and their two new
+faults, `.ci/run` on a clean clone of commit a08b521 took 38 minutes 48 seconds (8 cores), against
+the plan's 30-minute aim: 1,746 s of spec checks and 479 s of faults in signoff/lasrc.toml.
+
+Cause: the spec checks are bound by the machine's cores, and the model benches add about 2,100
+CPU-seconds (a DAC deck and three loop cell runs a corner in each, and the whole oscillator in the
+model bench) and the flow about 800. The model fault reran model_sweep at every corner with its
+five decks one after another, about 300 s.
+
+Fix, one attempt: the model benches run their independent decks side by side, one ngspice thread
+each, and the model bench runs its whole-oscillator transient beside them. On a clean clone of
+commit b4c463b, `.ci/run` then took 30 minutes 34 seconds (spec checks 1,545 s, faults 175 s),
+still 34 s over the aim; listed as ci_time in signoff/pending.
