@@ -32,74 +32,70 @@ module lasrc_model (
     real vinj_a_high;
     real vinj_b_high;
 
-    function automatic real lookup(input string name, input real value, input string wanted, input real old);
-        return (name == wanted) ? value : old;
-    endfunction
-
     // read the parameter file: one 'name value' pair a line, ich_0 to ich_127 for the DAC,
     // lines starting with # skipped
     initial begin : read
         string file, name, digits, line;
+        string given[$];
         real value;
-        integer handle, code, seen;
+        integer handle, code, index;
         if (!$value$plusargs("lasrc_params=%s", file))
             $fatal(1, "lasrc_model: no +lasrc_params=FILE");
         handle = $fopen(file, "r");
         if (handle == 0)
             $fatal(1, "lasrc_model: cannot open %0s", file);
-        seen = 0;
-        for (code = 0; code < 128; code++) ich[code] = -1.0;
         while ($fgets(line, handle)) begin
             if (line.len() > 0 && line[0] != "#" && line != "\n") begin
                 if ($sscanf(line, "%s %f", name, value) != 2)
                     $fatal(1, "lasrc_model: %0s: not 'name value': %0s", file, line);
+
+                // each name once
+                for (index = 0; index < given.size(); index++)
+                    if (given[index] == name)
+                        $fatal(1, "lasrc_model: %0s gives %0s twice", file, name);
+                given.push_back(name);
+
                 if (name.substr(0, 3) == "ich_") begin
                     digits = name.substr(4, name.len() - 1);
                     code = digits.atoi();
-                    if (code < 0 || code > 127)
+                    if (code < 0 || code > 127 || name != $sformatf("ich_%0d", code))
                         $fatal(1, "lasrc_model: %0s names no code", name);
                     ich[code] = value;
-                    seen++;
-                end else if (name == "ct" || name == "c_a" || name == "c_b" || name == "vhr" ||
-                             name == "td_cmp_a" || name == "td_cmp_b" || name == "td_drv_a" ||
-                             name == "td_drv_b" || name == "ron" || name == "ileak_a" ||
-                             name == "ileak_b" || name == "vinj_a" || name == "vinj_b" ||
-                             name == "td_cmp_a_low" || name == "td_cmp_b_low" || name == "td_cmp_a_high" ||
-                             name == "td_cmp_b_high" || name == "mid_code" || name == "vinj_a_low" ||
-                             name == "vinj_b_low" || name == "vinj_a_high" || name == "vinj_b_high")
-                    seen++;
+                end
+                else if (name == "ct")            ct            = value;
+                else if (name == "c_a")           c_a           = value;
+                else if (name == "c_b")           c_b           = value;
+                else if (name == "vhr")           vhr           = value;
+                else if (name == "td_cmp_a")      td_cmp_a      = value;
+                else if (name == "td_cmp_b")      td_cmp_b      = value;
+                else if (name == "td_cmp_a_low")  td_cmp_a_low  = value;
+                else if (name == "td_cmp_b_low")  td_cmp_b_low  = value;
+                else if (name == "td_cmp_a_high") td_cmp_a_high = value;
+                else if (name == "td_cmp_b_high") td_cmp_b_high = value;
+                else if (name == "mid_code")      mid_code      = value;
+                else if (name == "td_drv_a")      td_drv_a      = value;
+                else if (name == "td_drv_b")      td_drv_b      = value;
+                else if (name == "ron")           ron           = value;
+                else if (name == "ileak_a")       ileak_a       = value;
+                else if (name == "ileak_b")       ileak_b       = value;
+                else if (name == "vinj_a")        vinj_a        = value;
+                else if (name == "vinj_b")        vinj_b        = value;
+                else if (name == "vinj_a_low")    vinj_a_low    = value;
+                else if (name == "vinj_b_low")    vinj_b_low    = value;
+                else if (name == "vinj_a_high")   vinj_a_high   = value;
+                else if (name == "vinj_b_high")   vinj_b_high   = value;
                 else
                     $fatal(1, "lasrc_model: %0s: unknown parameter %0s", file, name);
-                ct       = lookup(name, value, "ct",       ct);
-                c_a      = lookup(name, value, "c_a",      c_a);
-                c_b      = lookup(name, value, "c_b",      c_b);
-                vhr      = lookup(name, value, "vhr",      vhr);
-                td_cmp_a = lookup(name, value, "td_cmp_a", td_cmp_a);
-                td_cmp_b = lookup(name, value, "td_cmp_b", td_cmp_b);
-                td_cmp_a_low  = lookup(name, value, "td_cmp_a_low",  td_cmp_a_low);
-                td_cmp_b_low  = lookup(name, value, "td_cmp_b_low",  td_cmp_b_low);
-                td_cmp_a_high = lookup(name, value, "td_cmp_a_high", td_cmp_a_high);
-                td_cmp_b_high = lookup(name, value, "td_cmp_b_high", td_cmp_b_high);
-                mid_code = lookup(name, value, "mid_code", mid_code);
-                vinj_a_low  = lookup(name, value, "vinj_a_low",  vinj_a_low);
-                vinj_b_low  = lookup(name, value, "vinj_b_low",  vinj_b_low);
-                vinj_a_high = lookup(name, value, "vinj_a_high", vinj_a_high);
-                vinj_b_high = lookup(name, value, "vinj_b_high", vinj_b_high);
-                td_drv_a = lookup(name, value, "td_drv_a", td_drv_a);
-                td_drv_b = lookup(name, value, "td_drv_b", td_drv_b);
-                ron      = lookup(name, value, "ron",      ron);
-                ileak_a  = lookup(name, value, "ileak_a",  ileak_a);
-                ileak_b  = lookup(name, value, "ileak_b",  ileak_b);
-                vinj_a   = lookup(name, value, "vinj_a",   vinj_a);
-                vinj_b   = lookup(name, value, "vinj_b",   vinj_b);
             end
         end
         $fclose(handle);
+
+        // every name given: 128 codes and 22 more, none twice
+        if (given.size() != 128 + 22)
+            $fatal(1, "lasrc_model: %0s holds %0d values, not %0d", file, given.size(), 128 + 22);
         for (code = 0; code < 128; code++)
             if (!(ich[code] > 0.0))
                 $fatal(1, "lasrc_model: %0s: no positive ich_%0d", file, code);
-        if (seen != 128 + 22)
-            $fatal(1, "lasrc_model: %0s holds %0d values, not %0d", file, seen, 128 + 22);
         if (!(mid_code >= 1.0 && mid_code <= 126.0 && mid_code == $floor(mid_code)))
             $fatal(1, "lasrc_model: %0s: mid_code %f is no inner code", file, mid_code);
         if (!(ct > 0.0 && c_a >= ct && c_b >= ct && vhr > 0.0))

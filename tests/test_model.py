@@ -106,6 +106,13 @@ def test_model_refuses_a_bad_file(tmp_path):
     path.write_text(text + "garbled\n")
     with pytest.raises(spice.SimulationError):
         model.sweep(path, tmp_path, TYP_CODE, TYP_CODE)
+    # a name given twice must not stand in for one left out
+    path.write_text(re.sub(r"\nron \S+", "\nct 4e-12", text))
+    with pytest.raises(spice.SimulationError):
+        model.sweep(path, tmp_path, TYP_CODE, TYP_CODE)
+    path.write_text(re.sub(r"\nich_7 ", "\nich_07 ", text))
+    with pytest.raises(spice.SimulationError):
+        model.sweep(path, tmp_path, TYP_CODE, TYP_CODE)
     path.write_text(re.sub(r"\nmid_code \S+", "\nmid_code 57.5", text))
     with pytest.raises(spice.SimulationError):
         model.sweep(path, tmp_path, TYP_CODE, TYP_CODE)
