@@ -164,13 +164,11 @@ make check    # the tests, the drawn core, then signoff run on every configurati
 matplotlib), runs the tests, draws the timing loop (`make layout`, which needs Magic and KLayout) and then runs
 `signoff run` on each configuration, printing the wall time of each and then the open items of
 `signoff/pending`. CI runs `.ci/run`, which installs any missing system tools first and then calls
-`make check`. In the CI run on a clean clone (8 cores, 2026-12-25, commit b4c463b) the whole of
-`.ci/run` took 30 minutes 34 seconds, with 1,721 s for signoff/lasrc.toml (1,545 s of spec checks
-and 175 s for the four faults) and 107 s for signoff/lasrc_loop.toml; its results table is the
-one above, figure for figure. That is just over the plan's 30-minute aim and stands in
-signoff/pending: the spec checks are bound by the machine's cores, and the model's block runs and
-the flow added to them. The run of a08b521, before the model benches ran their decks side by side,
-took 38 minutes 48 seconds.
+`make check`. In the CI run on a clean clone (8 cores, 2026-12-25, commit d786779) the whole of
+`.ci/run` took 29 minutes 16 seconds, with 1,659 s for signoff/lasrc.toml (1,511 s of spec checks
+and 148 s for the four faults) and 92 s for signoff/lasrc_loop.toml; its results table is the one
+above, figure for figure. That meets the plan's 30-minute aim with no margin: the run of b4c463b
+took 30 minutes 34 seconds, and the spec checks are bound by the machine's cores.
 
 ## Sign-off
 

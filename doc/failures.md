@@ -434,4 +434,5 @@ five decks one after another, about 300 s.
 Fix, one attempt: the model benches run their independent decks side by side, one ngspice thread
 each, and the model bench runs its whole-oscillator transient beside them. On a clean clone of
 commit b4c463b, `.ci/run` then took 30 minutes 34 seconds (spec checks 1,545 s, faults 175 s),
-still 34 s over the aim; listed as ci_time in signoff/pending.
+and on d786779 29 minutes 16 seconds (spec checks 1,511 s, faults 148 s): at the aim, with no
+margin, since the spec checks stay bound by the cores.
