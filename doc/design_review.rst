@@ -78,7 +78,7 @@ come from the second review, held after the first circuit landed.
        the DAC's unit count and try one neighbour; transients start from an operating point and
        last 0.5 us.
      - wall time of each configuration, printed by CI
-     - Closed again: .ci/run took 26 minutes 7 seconds on a clean clone of c2092f8, with settled runs of 0.5 us at a 0.5 ns step and the DC DAC table dropped from drift and supply (doc/failures.md); with the model, logic and flow benches and their faults it took 38 minutes 48 seconds on a clean clone of a08b521 (spec checks 1,746 s, bound by the cores; faults 479 s), 30 minutes 34 seconds on b4c463b once the model benches ran their decks side by side (spec checks 1,545 s, faults 175 s), and 29 minutes 16 seconds on d786779 (spec checks 1,511 s, faults 148 s): closed without margin, since the spec checks are bound by the cores.
+     - Open again: .ci/run took 26 minutes 7 seconds on a clean clone of c2092f8, with settled runs of 0.5 us at a 0.5 ns step and the DC DAC table dropped from drift and supply (doc/failures.md); with the model, logic and flow benches and their faults it took 38 minutes 48 seconds on a clean clone of a08b521 (spec checks 1,746 s, bound by the cores; faults 479 s), 30 minutes 34 seconds on b4c463b once the model benches ran their decks side by side (spec checks 1,545 s, faults 175 s), 29 minutes 16 seconds on d786779 (spec checks 1,511 s, faults 148 s), and 35 minutes 59 seconds on 9f41a5f, a text-only change with the same results (spec checks 1,776 s, faults 213 s): the spec checks are bound by the cores and the wall time moves by a fifth from run to run. Listed as ci_time in signoff/pending.
    * - R9
      - The trim logic hangs without an oscillator, and a 16-bit count wraps on a long window.
      - High

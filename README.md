@@ -167,8 +167,12 @@ matplotlib), runs the tests, draws the timing loop (`make layout`, which needs M
 `make check`. In the CI run on a clean clone (8 cores, 2026-12-25, commit d786779) the whole of
 `.ci/run` took 29 minutes 16 seconds, with 1,659 s for signoff/lasrc.toml (1,511 s of spec checks
 and 148 s for the four faults) and 92 s for signoff/lasrc_loop.toml; its results table is the one
-above, figure for figure. That meets the plan's 30-minute aim with no margin: the run of b4c463b
-took 30 minutes 34 seconds, and the spec checks are bound by the machine's cores.
+above, figure for figure. The next run, on a clean clone of commit 9f41a5f (text changes only),
+gave the same table but took 35 minutes 59 seconds (1,989 s for signoff/lasrc.toml: 1,776 s of spec
+checks and 213 s of faults; 156 s for signoff/lasrc_loop.toml), and the run of b4c463b took 30
+minutes 34 seconds: the spec checks are bound by the machine's cores, the wall time moves from run
+to run by a fifth, and the plan's 30-minute aim is not held. It stands as ci_time in
+`signoff/pending`.
 
 ## Sign-off
 

@@ -436,3 +436,8 @@ each, and the model bench runs its whole-oscillator transient beside them. On a 
 commit b4c463b, `.ci/run` then took 30 minutes 34 seconds (spec checks 1,545 s, faults 175 s),
 and on d786779 29 minutes 16 seconds (spec checks 1,511 s, faults 148 s): at the aim, with no
 margin, since the spec checks stay bound by the cores.
+The next run, on a clean clone of commit 9f41a5f (text changes only, the same results table), took
+35 minutes 59 seconds (spec checks 1,776 s, faults 213 s, and 156 s for the drawn core's
+configuration against 92 s before): every stage ran slower on the same machine kind, so the wall
+time moves by a fifth from run to run and the aim is not held. Listed again as ci_time in
+signoff/pending; no further attempt is recorded.
