@@ -17,8 +17,7 @@ def figures(corner):
     lines = [f"{code} {frequency:.9e}" for code, frequency in enumerate(frequencies)]
     (corner.folder / "model_frequency.txt").write_text("\n".join(lines) + "\n")
 
-    steps = dac.linearity(frequencies)
-    return {"dnl_lsb": steps["dnl_lsb"], "min_step_lsb": steps["min_step_lsb"], "step_pct": steps["step_pct"],
+    return {**dac.linearity(frequencies),
             "low_pct": 100 * (frequencies[0] / frequencies[TYP_CODE] - 1),
             "high_pct": 100 * (frequencies[-1] / frequencies[TYP_CODE] - 1)}
 

@@ -23,11 +23,6 @@ PROCESS = {"typ": "tt", "slow_cold": "ss, wcs passives", "fast_hot": "ff, bcs pa
 SIZE = (6.0, 3.6)
 
 
-def table(path):
-    """'code value' lines, every code 0..127 once (the DAC's reader serves both tables)."""
-    return dac.read_codes(path)
-
-
 def points(values, row):
     """(corner, setting, value) of each point of row in a values.csv, where the setting is the
     temperature or supply named in its 'where' column."""
@@ -44,7 +39,13 @@ def points(values, row):
     return found
 
 
-def save(figure, path):
+def finish(figure, axes, xlabel, ylabel, title, path):
+    """Labels, legend and grid of a curve, then its PNG."""
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     plt.close(figure)
@@ -54,32 +55,22 @@ def save(figure, path):
 def frequency_by_code(data, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        frequencies = table(data / "sweep" / "spec" / "model_sweep" / corner / "model_frequency.txt")
+        frequencies = dac.read_codes(data / "sweep" / "spec" / "model_sweep" / corner / "model_frequency.txt")
         color, line = STYLE[corner]
         axes.plot(range(dac.CODES), [value / 1e6 for value in frequencies], line, color=color, label=corner)
     axes.axhline(TARGET_HZ / 1e6, color="gray", linewidth=0.8)
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Frequency against trim code at each corner (model)", fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    save(figure, out / "frequency_code.png")
+    finish(figure, axes, "trim code", "frequency (MHz)", "Frequency against trim code at each corner (model)",
+           out / "frequency_code.png")
 
 
 def dnl_by_code(data, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        currents = table(data / "sweep" / "spec" / "dac" / corner / "dac_codes.txt")
-        lsb = (currents[-1] - currents[0]) / (dac.CODES - 1)
-        steps = [(later - earlier) / lsb - 1 for earlier, later in zip(currents, currents[1:])]
+        steps = dac.steps_lsb(dac.read_codes(data / "sweep" / "spec" / "dac" / corner / "dac_codes.txt"))
         color, line = STYLE[corner]
-        axes.plot(range(1, dac.CODES), steps, line, color=color, label=corner)
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("DNL (LSB)")
-    axes.set_title("Trim DAC DNL, ICH at DC through a PA replica", fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    save(figure, out / "dac_dnl.png")
+        axes.plot(range(1, dac.CODES), [step - 1 for step in steps], line, color=color, label=corner)
+    finish(figure, axes, "trim code", "DNL (LSB)", "Trim DAC DNL, ICH at DC through a PA replica",
+           out / "dac_dnl.png")
 
 
 def change_by_setting(values, row, setting, label, title, limit, path):
@@ -93,12 +84,7 @@ def change_by_setting(values, row, setting, label, title, limit, path):
         axes.plot([x for x, _ in curve], [y for _, y in curve], line, marker="o", color=color, label=PROCESS[corner])
     for bound in (-limit, limit):
         axes.axhline(bound, color="gray", linewidth=0.8, linestyle=":")
-    axes.set_xlabel(label)
-    axes.set_ylabel("frequency change (%)")
-    axes.set_title(title, fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    save(figure, path)
+    finish(figure, axes, label, "frequency change (%)", title, path)
 
 
 def main(arguments):

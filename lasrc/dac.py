@@ -34,8 +34,8 @@ def read_codes(path):
     return [currents[code] for code in range(CODES)]
 
 
-def linearity(currents):
-    """Smallest step and largest |DNL| in endpoint LSB, and the largest step over current in percent."""
+def steps_lsb(currents):
+    """Each code's step from the code below, in endpoint LSB (127 steps, for codes 1 to 127)."""
     if len(currents) != CODES:
         raise MeasurementError(f"expected {CODES} currents, got {len(currents)}")
     if not all(math.isfinite(current) and current > 0 for current in currents):
@@ -43,11 +43,17 @@ def linearity(currents):
     lsb = (currents[-1] - currents[0]) / (CODES - 1)
     if lsb <= 0:
         raise MeasurementError("the DAC's top code gives no more current than its bottom code")
-    steps = [later - earlier for earlier, later in zip(currents, currents[1:])]
+    return [(later - earlier) / lsb for earlier, later in zip(currents, currents[1:])]
+
+
+def linearity(currents):
+    """Smallest step and largest |DNL| in endpoint LSB, and the largest step over current in percent."""
+    steps = steps_lsb(currents)
+    lsb = (currents[-1] - currents[0]) / (CODES - 1)
     return {
-        "min_step_lsb": min(steps) / lsb,
-        "dnl_lsb": max(abs(step / lsb - 1) for step in steps),
-        "step_pct": 100 * max(step / current for step, current in zip(steps, currents)),
+        "min_step_lsb": min(steps),
+        "dnl_lsb": max(abs(step - 1) for step in steps),
+        "step_pct": 100 * max(step * lsb / current for step, current in zip(steps, currents)),
     }
 
 

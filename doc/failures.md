@@ -440,4 +440,7 @@ The next run, on a clean clone of commit 9f41a5f (text changes only, the same re
 35 minutes 59 seconds (spec checks 1,776 s, faults 213 s, and 156 s for the drawn core's
 configuration against 92 s before): every stage ran slower on the same machine kind, so the wall
 time moves by a fifth from run to run and the aim is not held. Listed again as ci_time in
-signoff/pending; no further attempt is recorded.
+signoff/pending; no further attempt is recorded. One cost stays open to a later attempt: the
+model_sweep bench repeats the model bench's block runs (the DAC deck, the CT deck and three loop
+cell runs) at each corner, since each bench runs on its own and the sweep must read parameters of
+the same run.
