@@ -147,6 +147,65 @@ echo "ich_typ_ua = $ichtyp"
 echo "ich_over_iref = $ratiotyp"
 print margin_mv
 print sw_drop_mv
+
+* ICH at the typical code at 1.08, 1.2 and 1.32 V (DC), whatever the corner's vdd: the supply,
+* EN and the trim inputs' high level altered together; the largest |ICH(v)/ICH(1.2 V) - 1|
+setplot const
+let sidx = 0
+let ich_lo = 0
+let ich_hi = 0
+let ich_mid = 0
+foreach sv 1.08 1.32 1.2
+  alter VDD dc = $sv
+  alter VEN dc = $sv
+  let bits = $tc
+  let k = 0
+  while k < 7
+    let lvl = (bits - 2 * floor(bits / 2)) * $sv
+    let bits = floor(bits / 2)
+    if k = 0
+      alter VT0 dc = lvl
+    end
+    if k = 1
+      alter VT1 dc = lvl
+    end
+    if k = 2
+      alter VT2 dc = lvl
+    end
+    if k = 3
+      alter VT3 dc = lvl
+    end
+    if k = 4
+      alter VT4 dc = lvl
+    end
+    if k = 5
+      alter VT5 dc = lvl
+    end
+    if k = 6
+      alter VT6 dc = lvl
+    end
+    let k = k + 1
+  end
+  op
+  * vectors, not strings, which would keep only six digits
+  if sidx = 0
+    let ich_lo = i(vpd)
+  end
+  if sidx = 1
+    let ich_hi = i(vpd)
+  end
+  if sidx = 2
+    let ich_mid = i(vpd)
+  end
+  let sidx = sidx + 1
+end
+let dev_lo = abs(ich_lo / ich_mid - 1)
+let dev_hi = abs(ich_hi / ich_mid - 1)
+let ich_supply_pct = 100 * dev_lo
+if dev_hi > dev_lo
+  let ich_supply_pct = 100 * dev_hi
+end
+print ich_supply_pct
 .endc
 
 .end

@@ -10,7 +10,7 @@ from lasrc import TYP_CODE, bench, measure  # noqa: E402
 
 SETTLE = 0.2e-6
 STOP = 0.5e-6
-START_STOP = 1.2e-6
+START_STOP = 1.3e-6
 
 
 def figures(corner):
@@ -35,10 +35,11 @@ def figures(corner):
     if os.environ.get("SIGNOFF_SEED"):
         return settled
 
-    # start from rest, EN rising
+    # start from rest, EN rising: the first edge is the first full-swing rise followed by a period
+    # within 10% of the settled run's
     waves = bench.run_clock(corner, "osc_start", TYP_CODE, vdd, START_STOP, enable_at=bench.EN_AT)
     times, clock = waves["clk_out.txt"]
-    first = measure.first_edge(times, clock, 0.1 * vdd, 0.9 * vdd, start=bench.EN_AT)
+    first = measure.first_clock_edge(times, clock, 0.1 * vdd, 0.9 * vdd, 1 / frequency, start=bench.EN_AT)
 
     return {**settled, "first_edge_ns": (first - bench.EN_AT) * 1e9}
 

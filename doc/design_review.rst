@@ -8,7 +8,8 @@ name the signoff run of the CI run of 2026-12-25 (`signoff run signoff/lasrc.tom
 clone of commit c2092f8) on the design whose timing loop is the drawn core's extraction; the states
 of R7, R8, R9, R16, R17 and S1 name the CI run of commit a08b521, which added the model, the trim
 logic and its flow and gave the same transistor figures. R12 to R17
-come from the second review, held after the first circuit landed.
+come from the second review, held after the first circuit landed; R18 to R22 from the third,
+on the regulated rail, whose states name the runs given in each row.
 
 .. list-table::
    :header-rows: 1
@@ -154,3 +155,44 @@ come from the second review, held after the first circuit landed.
      - Delays, start levels, Ron and leakage from the loop cell run at the same corner.
      - model_agreement row at fast_hot
      - Closed: the model bench runs the loop cell deck at each corner with its real bias and plate ramp for delays, start levels, Ron and leakage, the comparator delays and the changeover step at codes 0, 57 and 127; 0.035% from the transistors at fast_hot.
+   * - R18
+     - VDDL is not settled when the hold releases: a slow regulator at the hold load rings for
+       microseconds and the first edge misses 1 us.
+     - High
+     - The whole loop on VDDL, so the comparators load the regulator from the loop's enable on; a
+       fast start; the hold released by the timer started at EN_L, which the VDDL-good detector
+       raises.
+     - ldo bench (pm_deg at the hold and the running load, good_us); startup row
+     - Open: lasrc_ldo meets ldo_stability (55.6 to 139.6 degrees at both loads), ldo_start (0.19 to 0.26 us), ldo_line and ldo_dip at the three corners (ldo bench); at four of six crossings, run by hand, it starts late or not at all (ldo_crossings in signoff/pending); the top level does not run the loop on it yet (vddl_loop).
+   * - R19
+     - CLK_OUT has no defined state in standby, and at the next enable the level shifter can
+       switch before any trip, which the first-edge figure would count.
+     - High
+     - lasrc_out cleared from the VDD side while EN is low; the first edge is a rising edge
+       followed by a period within 10% of the settled one.
+     - out bench (standby_clk_v, no_early_edge); osc bench's first edge with a measure test that
+       holds a spurious early edge
+     - Closed on the block and the measure: the out bench holds CLK_OUT at 5.4 uV or less with EN low and sees no early edge while VDDL comes up, at the three corners; measure.first_clock_edge refuses a lone early edge and a clock at half or twice the settled frequency (tests/test_measure.py), and the osc bench takes the first edge with it. lasrc_out enters the top level with the loop on VDDL (vddl_loop).
+   * - R20
+     - Drivers on a lower rail are slower and more supply-sensitive, so the slow corner's trimmed
+       code moves up and the spare above it falls below 5%.
+     - High
+     - VDDL about 1.0 V; drivers sized so that their delay at slow_cold on VDDL is at most 0.79 ns;
+       VDDL within 2 mV over the supply; CT re-centred before the spares are judged.
+     - trim_spare_high and trim_spare_low at every corner; ldo line_mv; supply row
+     - Open: drivers three times as wide and the comparators' output stage with them take the delay to 0.78 ns at slow_cold on 1.0 V (hand runs, doc/failures.md, "Drivers slower on the regulated rail"); line_mv is 0.39 to 0.81 mV; on the branch with the loop on VDDL the slow corner still trims to code 111 with 4.4% above it.
+   * - R21
+     - The supply budget does not close with only the drivers on the rail.
+     - High
+     - The whole loop on VDDL; the V-to-I copies cascoded or sized so that ICH moves at most 0.05%
+       over 1.08 to 1.32 V; a hand run with lasrc_ldo before any redraw.
+     - supply row; dac bench ich_supply_pct
+     - Open: the hand run with a first cut of lasrc_ldo gave -0.076 and +0.148% at slow_cold (doc/failures.md); ich_supply met at 0.010 to 0.027% (second sink cascode, op-amp cascode, wider XPMC); with the loop on VDDL the supply bench read +0.12 and +0.05% at slow_cold, but the main line keeps the loop on VDD until R22 closes, so the supply row stays missed there.
+   * - R22
+     - Benches start the regulator at the wrong load: the operating point sets VDDL at the static
+       load and it moves while the frequency is measured.
+     - High
+     - A small step from the static to the running load; every whole-oscillator bench measures
+       VDDL's movement over its window and fails the point beyond 1 mV.
+     - osc bench vddl_settle_mv at every corner
+     - Open: with the latch and drivers at three times the widths the running load is 21 uA above the static one, and VDDL moved 17 to 25 mV over the window; four attempts on the regulator (doc/failures.md, "VDDL moving while the benches measure"); vddl_loop in signoff/pending.

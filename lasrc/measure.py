@@ -161,3 +161,28 @@ def gap(times, first, second, level):
     if not handovers:
         raise MeasurementError("no handover between the two gate drives")
     return min(handovers)
+
+
+def first_clock_edge(times, values, low, high, settled_period, start=0.0, tolerance=0.1):
+    """Time of the first rising edge after start that begins the clock: a full-swing rise (through
+    high after the waveform has been at or below low) whose next full-swing rise follows within
+    tolerance of settled_period. An early edge without such a period after it is not counted."""
+    if not settled_period > 0 or not 0 < tolerance < 1:
+        raise MeasurementError(f"settled period {settled_period!r} or tolerance {tolerance!r} out of range")
+    check_waveform(times, values)
+    rises, been_low = [], False
+    for index in range(1, len(times)):
+        if times[index] < start:
+            continue
+        before, now = values[index - 1], values[index]
+        if been_low and before < high <= now:
+            share = (high - before) / (now - before)
+            rises.append(times[index - 1] + share * (times[index] - times[index - 1]))
+            been_low = False
+        been_low = been_low or now <= low
+    for earlier, later in zip(rises, rises[1:]):
+        if abs((later - earlier) / settled_period - 1) <= tolerance:
+            return earlier
+    raise MeasurementError(f"no rising edge after {start} s followed by a period within {tolerance:.0%} of "
+                           f"{settled_period} s ({len(rises)} full-swing rises)")
+

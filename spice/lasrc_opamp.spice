@@ -21,14 +21,23 @@ XN4 n1 na nsrc VSS sg13_lv_nmos w=1.5u l=1u
 XSL nsrc EN VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 * second stage, 10 uA; XN6 is twice the load device at twice its current
-XN6 OUT n1 n6s VSS sg13_lv_nmos w=3u l=1u
+* OUT (VG) sits one master Vsg below VDD, so XN6 alone saw its Vds follow the supply; n1 and
+* with it the offset moved 0.26 to 0.29 mV over 1.08 to 1.32 V, 0.07% of Iref. XN6C holds XN6's
+* drain within 5 to 21 mV over that range; its gate is the tail (VREF plus the pair's Vsg), which
+* does not follow VDD and needs no bias branch. At 1.08 V it keeps only 0.06 to 0.16 V of Vds,
+* enough in weak inversion. W3/L1 as XN6: at W1.5 it slowed VG's first pull-down and with it the
+* bias chain's start-up at slow_cold.
+XN6C OUT tail n6d VSS sg13_lv_nmos w=3u l=1u
+XN6 n6d n1 n6s VSS sg13_lv_nmos w=3u l=1u
 XS6 n6s EN VSS VSS sg13_lv_nmos w=4u l=0.13u
 XP7 OUT vpb VDD VDD sg13_lv_pmos w=8u l=1u ng=2
 
-* Miller compensation, 2.4 pF and about 13 kOhm: the V-to-I stage adds a gain of
-* about 4 inside the loop, so Cc sets 20 MHz of loop crossover with 70 to 80 degrees
+* Miller compensation, 2.4 pF and about 16 kOhm: the V-to-I stage adds a gain of
+* about 4 inside the loop, so Cc sets 13 to 20 MHz of loop crossover. XN6C took about 7
+* degrees at fast_hot (57 to 50); 16 kOhm instead of 13 moves the zero down and gives them
+* back (60 to 68 degrees, crossover 16 to 20 MHz) without a larger Cc.
 XCC n1 ncz cap_cmim w=40u l=40u
-XRZ ncz OUT VSS rppd w=0.5u l=25u b=0
+XRZ ncz OUT VSS rppd w=0.5u l=30u b=0
 
 * power-down
 * n1 is held at VDD, not VSS, so that Cc starts near its operating voltage

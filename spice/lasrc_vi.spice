@@ -33,7 +33,11 @@ XPNC vn vc an an sg13_lv_pmos w=5u l=0.5u
 * copy to the DAC's own NMOS reference, 10 uA; it sets ICH, so it has the
 * master's finger
 XPM am VG VDD VDD sg13_lv_pmos w=9u l=3u ng=3
-XPMC vnd vc am am sg13_lv_pmos w=5u l=0.5u
+* XPMC 5.4 um, not the master's 5 um finger: its drain (vnd, 0.51 V) sits 0.1 V above XMC's
+* (VFB), and at 5 um DIBL, and at fast_hot the edge of saturation, lifted am 2.5 to 12 mV above
+* ma; XPM then had less Vsd than XMP, and the copy ratio fell 0.015 to 0.035% from 1.2 to
+* 1.08 V as both neared the edge of saturation. At 5.4 um am sits within 5 mV of ma.
+XPMC vnd vc am am sg13_lv_pmos w=5.4u l=0.5u
 * copy for the low NMOS cascode bias, 2.5 uA
 XPV av VG VDD VDD sg13_lv_pmos w=2.25u l=3u
 XPVC vncl vc av av sg13_lv_pmos w=1.25u l=0.5u
@@ -70,8 +74,25 @@ XM1C ym VBDC xm VDD sg13_lv_pmos w=342u l=0.5u ng=38
 * units are cascoded, so the difference moves ICH little. The master branch has no room for
 * it at slow_cold (VFB + Vsg(PA) > VDD).
 XPAR VBD VSS ym ym sg13_lv_pmos w=6u l=0.13u ; bulk on its source, as the loop's PA
-XDMC VBD vncl dm VSS sg13_lv_nmos w=32u l=0.5u ng=8
+* Two cascodes: VBD follows VDD, and behind XDMC alone (a gain of about 25, no more than 50 even
+* at L 4) dm moved 5 to 9 mV from 1.08 to 1.2 V, which moved XDM (gds/Id 0.13 to 0.19 /V, a
+* long device in this model) and ICH 0.07 to 0.09% against XND. Behind XDMC2 dm moves 1 to
+* 4 mV over 1.08 to 1.32 V, and each cascode keeps at least 0.14 V of Vds at 1.08 V.
+XDMC2 VBD vnch dm2 VSS sg13_lv_nmos w=32u l=0.5u ng=8
+XDMC dm2 vncl dm VSS sg13_lv_nmos w=32u l=0.5u ng=8
 XDM dm vnd VSS VSS sg13_lv_nmos w=16u l=16u ng=2
+
+* upper sink cascode gate vnch, 0.88 V at every corner and within 9 mV over the supply: 1.75 uA
+* (ten master fingers on VBD) through 156 kOhm of rppd and a diode like XNV. A copy of Iref
+* through an rppd drops a fixed share of VREF and the diode moves as vncl does (0.68 to 0.71 V).
+* It is fed from VBD, not VG: a copy of VG would leave saturation with only 0.2 V across it at
+* 1.08 V, and its current, and vnch, would follow VDD.
+XPH vnch VBD VDD VDD sg13_lv_pmos w=20u l=4u ng=10
+XRNH vnch nh VSS rppd w=0.5u l=300u b=0
+XNH nh nh VSS VSS sg13_lv_nmos w=0.5u l=8u
+* vnch at VDD during the boost, so that XDMC2 is a closed switch while VBD is still high and XPH
+* gives nothing; it settles in some tens of ns after the boost lets go
+XVNS vnch pulseb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * DAC cascode gate, 5 uA diode in strong inversion. W1.65 sets the units' Vds so that
 * unit and cascode keep equal saturation margins at slow_cold with ICH at code 127
@@ -132,6 +153,7 @@ XQBC VBDC enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XQN vn enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XQND vnd enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XQNL vncl enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XQNH vnch enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XQNB vncb enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XQBP bcp enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 

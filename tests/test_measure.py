@@ -176,3 +176,39 @@ def test_minimum_after_start_in_both_orders():
     assert measure.minimum(times, [0.05, 0.1, 0.3, 0.2]) == 0.05
     with pytest.raises(MeasurementError):
         measure.minimum(times, [0.05, 0.1, 0.3, 0.2], start=4e-9)
+
+
+def test_first_clock_edge_refuses_a_spurious_early_edge():
+    # a lone full-swing pulse at 50 ns (the level shifter passing VDDL's rise), then the clock
+    # from 400 ns
+    times = [index * 0.1e-9 for index in range(12001)]
+    clock = square([62.5e-9] * 10, 0.5, start=400e-9, step=0.1e-9)[1]
+    values = [1.2 if 50e-9 <= time <= 52e-9 else 0.0 for time in times]
+    values = [max(glitch, clock[index]) if index < len(clock) else glitch for index, glitch in enumerate(values)]
+    found = measure.first_clock_edge(times, values, 0.12, 1.08, 62.5e-9)
+    assert found == pytest.approx(400e-9 + 0.09e-9, abs=0.02e-9)
+    # the bare first full-swing edge is the glitch's
+    assert measure.first_edge(times, values, 0.12, 1.08) == pytest.approx(50e-9, abs=0.1e-9)
+
+
+def test_first_clock_edge_needs_the_settled_period():
+    times, values = square([62.5e-9] * 6, 0.5, start=100e-9, step=0.1e-9)
+    assert measure.first_clock_edge(times, values, 0.12, 1.08, 62.5e-9) == pytest.approx(100.09e-9, abs=0.02e-9)
+    # a clock at half or twice the settled frequency has no period within 10 %
+    for wrong in (31.25e-9, 125e-9):
+        with pytest.raises(MeasurementError):
+            measure.first_clock_edge(times, values, 0.12, 1.08, wrong)
+    # a first period 12 % long is refused, the next one taken
+    times, values = square([70e-9] + [62.5e-9] * 4, 0.5, start=100e-9, step=0.1e-9)
+    assert measure.first_clock_edge(times, values, 0.12, 1.08, 62.5e-9) == pytest.approx(170.09e-9, abs=0.02e-9)
+
+
+def test_first_clock_edge_fails_without_a_clock():
+    times = [index * 1e-9 for index in range(100)]
+    with pytest.raises(MeasurementError):
+        measure.first_clock_edge(times, [0.0] * 100, 0.12, 1.08, 62.5e-9)
+    with pytest.raises(MeasurementError):
+        measure.first_clock_edge(times, [0.0] * 99, 0.12, 1.08, 62.5e-9)
+    with pytest.raises(MeasurementError):
+        measure.first_clock_edge(times, [0.0] * 100, 0.12, 1.08, 0.0)
+

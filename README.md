@@ -27,6 +27,8 @@ EN ----------------------------------------------------------> [lasrc_loop: CT, 
 | lasrc_vi | spice/lasrc_vi.spice | PMOS master and cascode into R1+R2 (VHR = 0.10 V), comparator bias sinks, DAC master |
 | lasrc_dac | spice/lasrc_dac.spice | base of 180 units and 7 binary bits, one instance a unit, steered to ICH or a dump node |
 | lasrc_loop | spice/lasrc_loop.spice | CT, grounding switches NA/NB, steering switches PA/PB, two comparators, latch |
+| lasrc_ldo | spice/lasrc_ldo.spice | regulator for the timing loop (VDDL = 2.5 x VREF), decoupling, VDDL-good detector raising EN_L, power-down; judged alone by the ldo bench, not yet in the top level |
+| lasrc_out | spice/lasrc_out.spice | level shifter from VDDL to VDD, cleared while EN is low, and output buffer; judged alone by the out bench, not yet in the top level |
 | lasrc_cmp | spice/lasrc_cmp.spice | PMOS-input comparator with a slope lead, push-pull stage and output inverters |
 | lasrc_latch | spice/lasrc_latch.spice | NAND SR latch, start-up hold, switch drivers, output buffer |
 | lasrc_trim | rtl/lasrc_trim.sv | production-trim logic: cycle counter, synchroniser and toggle handshake, successive-approximation search, watchdog |

@@ -444,3 +444,126 @@ signoff/pending; no further attempt is recorded. One cost stays open to a later 
 model_sweep bench repeats the model bench's block runs (the DAC deck, the CT deck and three loop
 cell runs) at each corner, since each bench runs on its own and the sweep must read parameters of
 the same run.
+
+## Supply sensitivity with the loop on a regulated rail: hand run before the resizing
+
+The plan's fallback for the supply row, the whole timing loop on VDDL from lasrc_ldo, was run by
+hand before any size of the loop changed (2026-12-25). Deck: the loop cell deck that
+`signoff sim signoff/lasrc.toml loopcell --corner slow_cold --at temp=27 --at vdd=1.2` wrote (ss,
+wcs passives, 27 C, the extracted core as drawn at commit 9f53aba), with lasrc_loop's supply pin
+and enable fed from a first cut of lasrc_ldo as transistors (its error amplifier, pass device,
+divider, decoupling and VDDL-good detector, not yet the block as committed), the supply set to
+1.08, 1.2 and 1.32 V, run with `ngspice -b`:
+- frequency 13.2488, 13.2590 and 13.2786 MHz: -0.076% at 1.08 V and +0.148% at 1.32 V, against
+  -1.02% and +0.66% with the loop on VDD;
+- the same deck with the loop on an ideal 1.0 V source: -0.153% and +0.132%; there ICH itself
+  moves -0.149% and +0.112% (25.091, 25.129, 25.157 uA), so what is left is the bias chain on VDD;
+- the drivers' delay on the regulated rail is 1.36 ns at 27 C against 0.79 ns on 1.2 V at
+  slow_cold (-40 C), which is the next failure.
+The rail brings the figure within the design's +-0.5%, so the work went on to the resizing.
+
+## Drivers slower on the regulated rail
+
+What failed: with the loop on 1.0 V the drawn chain from a comparator's output (SETB) to the
+grounding switch turning on (NA) took 1.34 ns at slow_cold (-40 C), against 0.79 ns on 1.2 V
+(hand runs of the loop cell deck on the extraction, the loop on an ideal 1.0 V source). The plan
+(design review R20) allows at most 0.79 ns: a longer fixed delay compresses the reach above the
+slow corner's trimmed code.
+
+Cause: the chain is five gates (SETB to NBX to NB, the sense inverter NBN, then the three-high
+stack to NAX and NA), and on the drawn core most of each gate's load is its wiring: the same
+chain took 0.56 ns on the schematic at 1.08 V.
+
+Attempts (hand runs as above, each on a fresh drawing):
+1. every latch, driver and sense device three times as wide: 0.91 ns (the widths alone, scaled
+   in the old extraction, gave 0.77 ns; the longer row added wiring);
+2. in each driver the last input moved next to the output and the HOLD device next to the rail:
+   1.00 ns, since the drawing's tracks for NAX and NBX grew from 25 to 51 fF; undone;
+3. the comparators' output inverters three times as wide (SETB carries 47 fF of wire and the
+   wider latch), the sense inverters twice as wide again and the SETB- and RSTB-side devices of
+   the NA and NB drivers 1.5 to 2 times: 0.79 ns; with the first output inverter also three times
+   as wide, 0.78 ns.
+
+Fix: attempt 3, drawn with the loop on VDDL in git branch vddl-loop (commit 4c94252); the
+comparators' own delay grew by 28 ps (0.587 to 0.615 ns in the loop cell), the frequency moved
+by 0.04%. The main line keeps the loop on VDD and these sizes out until VDDL settles (see "VDDL
+moving while the benches measure").
+
+## Ron term of the drawn core with the switch gates on VDDL
+
+What failed: with NA and NB at 16 um (1.2 times 13 um, the plan's figure) the drawn core alone
+read a Ron term of 2.04% of T at fast_hot against 2% (`signoff run signoff/lasrc_loop.toml` on a
+scratch copy, the loop on a 1.0 V source).
+
+Cause: the gates now swing to VDDL, about 1.0 V, not to 1.32 V at fast_hot.
+
+Fix: 18 um (leakage about 0.4% of ICH against 0.5%), in git branch vddl-loop with the rest of
+the loop on VDDL.
+
+## ICH following the supply
+
+What failed: with the loop on its regulated rail, the bias chain that stays on VDD holds the rest
+of the supply figure: ICH at code 57 moved -0.133/+0.105% (typ), -0.144/+0.113% (slow_cold) and
+-0.138/+0.101% (fast_hot) at 1.08/1.32 V against 1.2 V, against the plan's 0.05% (DC runs by hand
+of the op-amp, V-to-I and DAC at code 57).
+
+Cause, taken apart in the same runs (ratios at 1.08/1.32 V against 1.2 V):
+- the DAC master's sink XDM against its reference XND, -0.077/+0.065% at typ: XDM's drain
+  follows VBD, which follows VDD, and behind one cascode (a gain of about 25) it moved 5 to 9 mV;
+- the op-amp's offset, -0.037/+0.032% of Iref: VG sits one master Vsg below VDD, so the second
+  stage's device saw its Vds follow the supply, and the offset moved 0.26 to 0.29 mV;
+- the copy XPM against the master XMP, -0.016/+0.005% (-0.035% at fast_hot): XPMC's drain sits
+  0.1 V above XMC's, which lifted XPM's drain 2.5 to 12 mV above the master's;
+- the DAC master's cascode drain against ICH, about 0.005%, left as it is.
+
+Fix: a second sink cascode XDMC2 on its own gate line (0.88 V at every corner); a cascode on the
+op-amp's second stage, its gate on the input pair's tail, with the zero resistor lengthened from
+25 to 30 um to give back the 7 degrees of phase margin that it took at fast_hot; XPMC 5.4 um wide.
+The dac bench's ich_supply_pct now reads 0.010, 0.013 and 0.027% at typ, slow_cold and fast_hot
+(`signoff sim signoff/lasrc.toml dac --corner ... --samples 0`), the loop's phase margin 64.9,
+67.5 and 59.9 degrees; ICH at typ fell 0.20% (27.544 to 27.488 uA), since XDM and XND now sit at
+nearly equal Vds. The 20-seed spread of ICH reads 0.944% against 1.0%: the kit draws mismatch in
+netlist order, so the new devices reshuffle every later draw (with them placed last by hand the
+spread read 0.737% against 0.735% before).
+
+## VDDL moving while the benches measure
+
+What failed: the whole-oscillator benches start from an operating point, where the loop draws its
+static current from VDDL; once it switches it draws about 21 uA more (the latch and drivers at
+three times the unit widths; 171.6 uA static and 192.5 uA running at ss, 27 C, loop on an ideal
+1.0 V source). With lasrc_ldo as built, VDDL falls from 0.9987 V to about 0.957 V within the
+first two periods and recovers over microseconds, so its mean moves 19 mV over the window from
+0.2 to 0.5 us (osc bench's run at typ, by hand with `ngspice -b` on the deck that
+`signoff sim signoff/lasrc.toml osc --corner typ --samples 0` wrote), against the plan's 1 mV
+(design review R22). The frequency moved 0.1% over 1.1 us in the same kind of run.
+
+Cause: the regulator holds the step first on its proportional path (about 1.7 mS from VDDL to the
+pass current, so about 12 mV for 21 uA) and then on its integrator, whose tail runs for
+microseconds; its crossover is 1.7 MHz at typ and 0.2 MHz at slow_cold.
+
+Attempts (hand runs of the same deck with the regulator changed, VDDL's movement over 0.2 to
+0.5 us, and the ldo deck at typ and fast_hot for the margins):
+1. the error amplifier's tail four times (a faster integrator): VDDL rings, its means swing by
+   7 mV from period to period;
+2. that, with the pass device's mirror at 20:1 instead of 50:1 (stage two at 2.5 times the
+   current, so its gate pole rises): 2.3 to 3.0 mV; the ldo deck gave 41 and 32 degrees of phase
+   margin (typ, fast_hot), 19 to 22 uA of its own current and a start of 0.74 us at typ;
+3. halfway (tail twice, mirror 30:1): 1.8 mV; 45 and 37 degrees, 15 to 17 uA, start 0.71 us;
+4. a larger integrator capacitor (twice and four times the area) on attempt 2: the tail is
+   smaller but slower, 6.6 and 4.5 mV from 0.2 to 1.2 us; twice the decoupling on the regulator
+   as built: 8.4 mV.
+
+None met the 1 mV and the regulator's own rows together. With VDDL moving, the benches that take
+figures in that window moved too: on the same branch the model's agreement read -1.18% at
+slow_cold (the loop cell takes its cycle at 0.25 to 0.35 us, the whole oscillator averages 0.2
+to 0.5 us), the loop cell's Ron term 2.7 to 4.7% (VDDL 70 mV down at fast_hot), the slow corner
+trimmed to code 111 with 4.4% of reach above it, and the operating point at fast_hot, code 12,
+found no solution until the regulator's VDDL-good latch was given by .ic. The supply row itself
+read +0.12% at 1.08 V and +0.05% at 1.32 V at slow_cold, and the supply current 359.6 uA at typ
+(`signoff sim signoff/lasrc.toml supply --corner slow_cold`, `... trim --corner typ`).
+
+So the main line keeps the timing loop on VDD for now: lasrc_ldo (every ldo row met at the three
+corners), lasrc_out and the flatter bias chain are in it; the loop on VDDL with the redrawn core
+is in git branch vddl-loop (commit 4c94252), and its top level stays on the pending list as
+vddl_loop. What would close it: a running load equal to the static one, or a regulator whose
+proportional path carries the step (about 20 mS), neither found in this round.
