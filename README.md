@@ -82,38 +82,40 @@ simulation includes and lasrc/__init__.py reads): the typical corner sits near
 ## Results
 
 The table is `spec/table.md` of `signoff run signoff/lasrc.toml` in the CI run on a clean clone of
-commit a08b521 (8 cores, 2026-12-25). The timing loop in every bench that holds it is the drawn
+commit b115a04 (8 cores, 2026-12-25). The timing loop in every bench that holds it is the drawn
 core's extracted netlist; the op-amp, V-to-I block and DAC are schematics, and the comparator deck
 (the three comparator rows) simulates the comparator's schematic with the extraction's node totals
 as wire loads. signoff labels the whole configuration "on the schematic", since its kind is
 models. The model rows (model_agreement, model_dnl) are the real-number model's, with parameters
 from block runs at each corner; the logic and flow rows are the trim logic's, in Icarus and
 OpenROAD. Rows marked missed stand in `signoff/pending` with their reasons, so the run ends
-SIGNOFF OPEN, not SIGNOFF PASS. Every transistor figure is the same as in the run of commit
-c2092f8, before the model, logic and flow were added.
+SIGNOFF OPEN, not SIGNOFF PASS. Against the run of commit a08b521 the bias chain changed (a
+second cascode on the DAC master's sink and one on the op-amp's second stage), which moved ICH 0.2%
+down and the supply figure from -1.02% to -0.95%; the rows from ich_supply on are new: ICH against
+the supply, and lasrc_ldo and lasrc_out, each judged by its own bench.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Frequency at the typical trim code, typical corner | at least 15.68, at most 16.32 | 16.007 | MHz | typ | 16.007 | 16.007 | met on the schematic |
-| Frequency at the typical trim code at every corner, within the trim's reach of 16 MHz | at least 12, at most 21 | 19.574 | MHz | fast_hot | 13.584 | 19.574 | met on the schematic |
-| Trimmed frequency error at 27 C and 1.2 V, each process corner | at least -0.4, at most 0.4 | -0.094859 | % | slow_cold temp=27 vdd=1.2 | -0.094859 | 0.082039 | met on the schematic |
-| Drift from the 27 C trim over -40 to 85 C at 1.2 V | at least -3, at most 3 | 1.7135 | % | slow_cold temp=-40 vdd=1.2 | -0.74581 | 1.7135 | met on the schematic |
-| Drift from the 27 C trim over -40 to 85 C at 1.2 V (stretch) | at least -1.5, at most 1.5 | 1.7135 | % | slow_cold temp=-40 vdd=1.2 | -0.74581 | 1.7135 | missed on the schematic (stretch) |
-| Frequency change over 1.08 to 1.32 V at 27 C, at the trimmed code | at least -0.75, at most 0.75 | -1.0211 | % | slow_cold temp=27 vdd=1.08 | -1.0211 | 0.6625 | missed on the schematic |
-| Trim DAC before trim: smallest step, every corner | at least 0 | 0.99416 | LSB | fast_hot | 0.99416 | 0.9995 | met on the schematic |
-| Trim DAC before trim: largest \|DNL\|, every corner | at most 0.5 | 0.029371 | LSB | fast_hot | 0.00050146 | 0.029371 | met on the schematic |
-| Trim DAC before trim: largest step as a share of frequency, every corner | at most 0.6 | 0.54351 | % | slow_cold | 0.52447 | 0.54351 | met on the schematic |
-| Trim DAC, 20-seed mismatch: smallest step | at least 0 | 0.91276 | LSB | typ sample 19 | 0.91276 | 0.99577 | met on the schematic |
-| Trim DAC, 20-seed mismatch: largest \|DNL\| | at most 0.5 | 0.11825 | LSB | typ sample 16 | 0.011479 | 0.11825 | met on the schematic |
-| Trim DAC, 20-seed mismatch: largest step as a share of frequency | at most 0.6 | 0.54895 | % | typ sample 18 | 0.53268 | 0.54895 | met on the schematic |
-| Trim reach below nominal: f(code 0) / f(typical trim code) - 1 | at most -20 | -22.439 | % | typ | -22.717 | -22.439 | met on the schematic |
-| Trim reach above nominal: f(code 127) / f(typical trim code) - 1 | at least 20 | 24.694 | % | typ | 24.694 | 24.985 | met on the schematic |
-| Output duty cycle, every corner | at least 47, at most 53 | 51.586 | % | slow_cold | 50.974 | 51.586 | met on the schematic |
-| First full-swing output edge after enable, every corner | at most 1000 | 539.81 | ns | fast_hot | 510.78 | 539.81 | met on the schematic |
-| Supply current at the typical corner, trimmed to 16 MHz | at most 400 | 383.14 | uA | typ temp=27 vdd=1.2 | 383.14 | 383.14 | met on the schematic |
-| Period jitter, rms (estimate from .noise) | at most 30 | 69.665 | ps | typ | 62.266 | 69.665 | missed on the schematic (stretch) |
-| Phase margin of the op-amp and V-to-I loop | at least 45 | 56.743 | deg | fast_hot | 56.743 | 69.691 | met on the schematic |
-| Model frequency against the transistors at the typical trim code | at least -0.5, at most 0.5 | 0.064791 | % | slow_cold | 0.035487 | 0.064791 | met on the schematic |
+| Frequency at the typical trim code, typical corner | at least 15.68, at most 16.32 | 15.98 | MHz | typ | 15.98 | 15.98 | met on the schematic |
+| Frequency at the typical trim code at every corner, within the trim's reach of 16 MHz | at least 12, at most 21 | 19.527 | MHz | fast_hot | 13.577 | 19.527 | met on the schematic |
+| Trimmed frequency error at 27 C and 1.2 V, each process corner | at least -0.4, at most 0.4 | -0.12363 | % | typ temp=27 vdd=1.2 | -0.12363 | 0.068723 | met on the schematic |
+| Drift from the 27 C trim over -40 to 85 C at 1.2 V | at least -3, at most 3 | 1.6855 | % | slow_cold temp=-40 vdd=1.2 | -0.7356 | 1.6855 | met on the schematic |
+| Drift from the 27 C trim over -40 to 85 C at 1.2 V (stretch) | at least -1.5, at most 1.5 | 1.6855 | % | slow_cold temp=-40 vdd=1.2 | -0.7356 | 1.6855 | missed on the schematic (stretch) |
+| Frequency change over 1.08 to 1.32 V at 27 C, at the trimmed code | at least -0.75, at most 0.75 | -0.95194 | % | slow_cold temp=27 vdd=1.08 | -0.95194 | 0.57869 | missed on the schematic |
+| Trim DAC before trim: smallest step, every corner | at least 0 | 0.9939 | LSB | fast_hot | 0.9939 | 0.99976 | met on the schematic |
+| Trim DAC before trim: largest \|DNL\|, every corner | at most 0.5 | 0.030043 | LSB | fast_hot | 0.00064903 | 0.030043 | met on the schematic |
+| Trim DAC before trim: largest step as a share of frequency, every corner | at most 0.6 | 0.54342 | % | slow_cold | 0.52434 | 0.54342 | met on the schematic |
+| Trim DAC, 20-seed mismatch: smallest step | at least 0 | 0.87415 | LSB | typ sample 1 | 0.87415 | 0.99048 | met on the schematic |
+| Trim DAC, 20-seed mismatch: largest \|DNL\| | at most 0.5 | 0.12869 | LSB | typ sample 10 | 0.020167 | 0.12869 | met on the schematic |
+| Trim DAC, 20-seed mismatch: largest step as a share of frequency | at most 0.6 | 0.54388 | % | typ sample 1 | 0.53449 | 0.54388 | met on the schematic |
+| Trim reach below nominal: f(code 0) / f(typical trim code) - 1 | at most -20 | -22.404 | % | typ | -22.693 | -22.404 | met on the schematic |
+| Trim reach above nominal: f(code 127) / f(typical trim code) - 1 | at least 20 | 24.703 | % | typ | 24.703 | 24.965 | met on the schematic |
+| Output duty cycle, every corner | at least 47, at most 53 | 51.584 | % | slow_cold | 50.972 | 51.584 | met on the schematic |
+| First full-swing output edge after enable, every corner | at most 1000 | 539.93 | ns | fast_hot | 510.76 | 539.93 | met on the schematic |
+| Supply current at the typical corner, trimmed to 16 MHz | at most 400 | 384.6 | uA | typ temp=27 vdd=1.2 | 384.6 | 384.6 | met on the schematic |
+| Period jitter, rms (estimate from .noise) | at most 30 | 69.772 | ps | typ | 62.393 | 69.772 | missed on the schematic (stretch) |
+| Phase margin of the op-amp and V-to-I loop | at least 45 | 59.958 | deg | fast_hot | 59.958 | 67.539 | met on the schematic |
+| Model frequency against the transistors at the typical trim code | at least -0.5, at most 0.5 | 0.076364 | % | slow_cold | 0.028972 | 0.076364 | met on the schematic |
 | Self-checking trim-search bench around the model: failed checks | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Reset test in Icarus: output bits unknown after reset | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Stock OpenROAD flow: routing and DRC violations | at most 0 | 0 |  | typ | 0 | 0 | met |
@@ -121,29 +123,35 @@ c2092f8, before the model, logic and flow were added.
 | Worst hold slack, slow corner, 5% derate | at least 0 | 0.223 | ns | typ | 0.223 | 0.223 | met |
 | Worst setup slack, fast corner, 5% derate | at least 0 | 6.3188 | ns | typ | 6.3188 | 6.3188 | met |
 | Worst hold slack, fast corner, 5% derate | at least 0 | 0.0927 | ns | typ | 0.0927 | 0.0927 | met |
-| One DAC unit's current over 20 mismatch seeds: sigma over mean | at most 0.0075 | 0.0063864 |  | typ, sigma/mean of 20 samples | 0.0063864 | 0.0063864 | met on the schematic |
-| Saturation margin of the DAC's most loaded stack, output through a PA replica | at least 100 | 114.46 | mV | slow_cold | 114.46 | 169.43 | met on the schematic |
-| Non-overlap of the grounding switches NA and NB | at least 0 | 194.13 | ps | fast_hot | 194.13 | 490.16 | met on the schematic |
-| Off-switch leakage into the released plate, share of ICH | at most 0.5 | 0.27451 | % | fast_hot | 0.0031176 | 0.27451 | met on the schematic |
-| Ron term of the grounding switches, share of the period | at most 2 | 1.4968 | % | fast_hot | 1.2708 | 1.4968 | met on the schematic |
+| One DAC unit's current over 20 mismatch seeds: sigma over mean | at most 0.0075 | 0.0039422 |  | typ, sigma/mean of 20 samples | 0.0039422 | 0.0039422 | met on the schematic |
+| Saturation margin of the DAC's most loaded stack, output through a PA replica | at least 100 | 114.48 | mV | slow_cold | 114.48 | 169.43 | met on the schematic |
+| Non-overlap of the grounding switches NA and NB | at least 0 | 193.43 | ps | fast_hot | 193.43 | 489.81 | met on the schematic |
+| Off-switch leakage into the released plate, share of ICH | at most 0.5 | 0.27481 | % | fast_hot | 0.0031169 | 0.27481 | met on the schematic |
+| Ron term of the grounding switches, share of the period | at most 2 | 1.4922 | % | fast_hot | 1.2682 | 1.4922 | met on the schematic |
 | Comparator gain, output from 0.6 to 0.4 VDD on a slow ramp | at least 400 | 8367.6 |  | slow_cold | 8367.6 | 9448 | met |
 | Comparator delay on the plate ramp (7.5 mV/ns) through VHR, loaded by the latch inputs and the SETB wire | at most 0.8 | 0.15721 | ns | fast_hot | -0.46377 | 0.15721 | met |
 | Comparator trip level over 20 mismatch seeds: sigma | at most 1.4 | 1.1643 | mV | typ, sigma of 20 samples | 1.1643 | 1.1643 | met |
-| Frequency at the typical trim code over 20 mismatch seeds: sigma over mean | at most 0.015 | 0.012559 |  | typ, sigma/mean of 20 samples | 0.012559 | 0.012559 | met on the schematic |
-| ICH at the typical trim code over 20 mismatch seeds, DC: sigma over mean | at most 0.01 | 0.0073515 |  | typ, sigma/mean of 20 samples | 0.0073515 | 0.0073515 | met on the schematic |
-| Reach below the trimmed code: 1 - f(code 0) / f(trimmed code) | at least 5 | 5.8167 | % | fast_hot temp=27 vdd=1.2 | 5.8167 | 34.675 | met on the schematic |
-| Reach above the trimmed code: f(code 127) / f(trimmed code) - 1 | at least 5 | 5.7737 | % | slow_cold temp=27 vdd=1.2 | 5.7737 | 50.514 | met on the schematic |
-| Supply current with EN low, from a transient | at most 1 | 0.93805 | uA | fast_hot | 0.020695 | 0.93805 | met on the schematic |
-| Model sweep of all 128 codes: largest \|DNL\| in frequency | at most 0.5 | 0.15773 | LSB | fast_hot | 0.13672 | 0.15773 | met on the schematic |
+| Frequency at the typical trim code over 20 mismatch seeds: sigma over mean | at most 0.015 | 0.010478 |  | typ, sigma/mean of 20 samples | 0.010478 | 0.010478 | met on the schematic |
+| ICH at the typical trim code over 20 mismatch seeds, DC: sigma over mean | at most 0.01 | 0.009442 |  | typ, sigma/mean of 20 samples | 0.009442 | 0.009442 | met on the schematic |
+| Reach below the trimmed code: 1 - f(code 0) / f(trimmed code) | at least 5 | 5.7983 | % | fast_hot temp=27 vdd=1.2 | 5.7983 | 34.85 | met on the schematic |
+| Reach above the trimmed code: f(code 127) / f(trimmed code) - 1 | at least 5 | 5.4494 | % | slow_cold temp=27 vdd=1.2 | 5.4494 | 50.506 | met on the schematic |
+| Supply current with EN low, from a transient | at most 1 | 0.93724 | uA | fast_hot | 0.020728 | 0.93724 | met on the schematic |
+| Model sweep of all 128 codes: largest \|DNL\| in frequency | at most 0.5 | 0.15499 | LSB | fast_hot | 0.13454 | 0.15499 | met on the schematic |
+| ICH at the typical trim code over 1.08 to 1.32 V, DC: largest change from 1.2 V | at most 0.05 | 0.026964 | % | fast_hot | 0.010421 | 0.026964 | met on the schematic |
+| Phase margin of lasrc_ldo with its decoupling, at the hold load and at the running load | at least 45 | 55.586 | deg | fast_hot | 55.586 | 139.64 | met on the schematic |
+| VDDL's largest change from its level at 1.2 V over 1.08 to 1.32 V, running load | at most 2 | 0.81005 | mV | fast_hot | 0.38923 | 0.81005 | met on the schematic |
+| VDDL's dip on a switching edge of the loop's drivers | at most 10 | 4.858 | mV | slow_cold | 4.7116 | 4.858 | met on the schematic |
+| EN rising to EN_L, the loop's enable once VDDL is good, from rest | at most 0.3 | 0.25796 | us | slow_cold | 0.18547 | 0.25796 | met on the schematic |
+| lasrc_out: rise and fall delays from CLK_L to CLK_OUT, largest difference over VDDL 0.97 to 1.03 V | at most 0.5 | 0.065962 | ns | slow_cold | 0.015855 | 0.065962 | met on the schematic |
 
-The supply row is missed on the drawn core (-1.02% at 1.08 V at slow_cold, against 0.75%), although
-the same circuit met it on its schematic (-0.63%): about half of the movement is the latch and
-switch drivers, whose delay follows the supply, and the rest the bias chain and the comparators.
-Four attempts are recorded in doc/failures.md; the regulated rail for the timing loop that the
-plan now names is not built, and the row stands in signoff/pending. The rows after the flow rows
-are the project's own, taken from the design budgets of the plan. The untrimmed spread (1.26%) is
-of this run's draw of the 20 seeds; an earlier run, whose extracted devices were numbered
-otherwise, drew 0.68%. The four planted faults were all caught.
+The supply row is missed on the drawn core (-0.95% at 1.08 V at slow_cold, against 0.75%): the latch,
+the switch drivers and the comparators, whose delays follow the supply, hold it, since the bias chain
+now moves ICH by at most 0.027% over the supply. Four attempts on the loop are recorded in
+doc/failures.md. The plan's cure, the whole timing loop on VDDL from lasrc_ldo with lasrc_out back to
+VDD, is built and read +0.12% at slow_cold, but VDDL still moved 17 to 25 mV while the benches
+measured, which moved the model's agreement and the loop cell's figures, so it is kept in git branch
+vddl-loop and the row stands in signoff/pending with vddl_loop. The rows after the flow rows are the
+project's own, taken from the design budgets of the plan. The four planted faults were all caught.
 
 The drawn timing loop, `signoff run signoff/lasrc_loop.toml` in the same CI run: DRC 0 errors in
 the kit's deck, LVS matched, 24,741 um2, the Ron term of the extracted core alone (core bench) 1.18
@@ -257,6 +265,8 @@ files into tests/cases for the logic bench.
 | cmp | deck, benches/cmp.sp | one comparator, biased by a cascoded sink as in lasrc_vi, on a slow ramp and on the plate's 7.5 mV/ns ramp from -VHR, loaded by the gates that SETB drives and 40 fF of wire: trip level (its 20-seed sigma is the offset), gain, delay, current |
 | core | deck, benches/core.sp (signoff/lasrc_loop.toml) | the drawn timing loop alone, extracted, with kit-mirror bias: Ron term |
 | standby | deck, benches/standby.sp | supply current and CLK_OUT with EN low, from rest |
+| ldo | deck, benches/ldo.sp | lasrc_ldo with its decoupling and a copy of the timing loop's load: phase margin at the hold and running loads (Tian's double injection), VDDL, line over 1.08 to 1.32 V, dip on an edge, EN to EN_L from rest |
+| out | deck, benches/out.sp | lasrc_out from a 1.0 V VDDL source: rise and fall delays and their difference over VDDL 0.97 to 1.03 V, static current, CLK_OUT with EN low, no early edge while VDDL rises |
 | model | command, benches/model.py | the model's parameters from the dac and loopcell decks, the model in Icarus and the whole oscillator at the typical trim code: error_pct |
 | model_sweep | command, benches/model_sweep.py | the model's parameters again, all 128 codes in Icarus: DNL, smallest and largest step of the frequency |
 | logic | command, benches/logic.py (no corners) | cocotb cases of the trim logic around the model, and the reset test: failures, unknown_outputs |
@@ -265,10 +275,11 @@ files into tests/cases for the logic bench.
 
 Every whole-oscillator run starts from an operating point with the latch in a defined state and
 lasts 0.5 us, the cycles from 0.2 us on measured; the start-up run starts from rest with EN rising
-at 100 ns and lasts 1.2 us. The trim bench runs up to 8 of them for its full search and 2 more for
+at 100 ns and lasts 1.3 us; its first edge is the first full-swing rise followed by a period within
+10% of the settled run's. The trim bench runs up to 8 of them for its full search and 2 more for
 the reach at codes 0 and 127; a drift or supply point runs 5 (two probes, the predicted code and
 its neighbour, and the measurement), since drift and supply predict the trimmed code instead of
 searching.
 
 The command benches share the Python package `lasrc` (measurements of frequency, duty, jitter,
-first edge, non-overlap and DAC linearity; the trim search), which has its own tests in tests/.
+first edge and first clock edge, non-overlap and DAC linearity; the trim search), which has its own tests in tests/.

@@ -3,7 +3,7 @@
 lasrc is a trimmed 16 MHz RC oscillator for a microcontroller's system clock, delivered as a hard
 macro on IHP SG13G2 for a 1.2 V core supply (1.08 to 1.32 V, -40 to 85 C). After a production
 trim at 27 C and 1.2 V its frequency lies within 0.4% of 16.00 MHz. It needs a 0.40 V reference
-and a 7-bit trim code, and it draws about 383 uA while running at 16 MHz.
+and a 7-bit trim code, and it draws about 385 uA while running at 16 MHz.
 
 The timing loop is a floating-capacitor relaxation oscillator. One MIM capacitor floats between
 two plates: a DAC current charges one plate up to VHR (0.10 V) while the other is grounded, and
@@ -31,37 +31,45 @@ extracted netlist in every whole-oscillator run; the op-amp, V-to-I block and DA
 Runs:
 
 - [CI] `signoff run signoff/lasrc.toml` and `signoff run signoff/lasrc_loop.toml` in the CI run
-  on a clean clone of commit a08b521 (2026-12-25).
+  on a clean clone of commit b115a04 (2026-12-25).
 - [sweep], [drift] and [supply]: the three runs of `make datasheet-data` (model_sweep and dac;
-  drift at -40, -10, 27, 55 and 85 C; supply at 1.08, 1.14, 1.2, 1.26 and 1.32 V), 2026-12-25;
-  the drift and supply points at -40, 85 C and 1.08, 1.32 V repeat the [CI] figures.
+  drift at -40, -10, 27, 55 and 85 C; supply at 1.08, 1.14, 1.2, 1.26 and 1.32 V), 2026-12-25,
+  on commit 9f53aba, before the bias chain was made flat against the supply (ICH 0.2% lower, the
+  supply figure at slow_cold -0.95% at 1.08 V where those runs gave -1.02%); they have not been
+  made again on the present circuit.
 
 | parameter | condition | min | max | unit | basis | run |
 |---|---|---|---|---|---|---|
-| Frequency at the typical trim code (57) | typ | 16.007 | 16.007 | MHz | extracted loop | CI |
-| Frequency at the typical trim code (57) | every corner | 13.584 | 19.574 | MHz | extracted loop | CI |
-| Trimmed frequency error | 27 C, 1.2 V, each process corner | -0.095 | 0.082 | % | extracted loop | CI |
-| Drift from the 27 C trim | -40 to 85 C, 1.2 V | -0.75 | 1.71 | % | extracted loop | CI |
-| Frequency change with supply | 1.08 to 1.32 V, 27 C, trimmed | -1.02 | 0.66 | % | extracted loop | CI |
-| Trim step, largest, as share of frequency | every corner | 0.524 | 0.544 | % | schematic (DAC at DC) | CI |
-| Trim DAC DNL, largest | every corner | 0.0005 | 0.029 | LSB | schematic (DAC at DC) | CI |
-| Trim DAC DNL, largest, 20 mismatch seeds | typ | 0.011 | 0.118 | LSB | schematic (DAC at DC) | CI |
-| Trim reach, code 0 against code 57 | every corner | -22.72 | -22.44 | % | extracted loop | CI |
-| Trim reach, code 127 against code 57 | every corner | 24.69 | 24.99 | % | extracted loop | CI |
-| Untrimmed spread, sigma over mean | typ, code 57, 20 seeds | | 1.26 | % | extracted loop | CI |
-| Duty cycle | every corner | 50.97 | 51.59 | % | extracted loop | CI |
+| Frequency at the typical trim code (57) | typ | 15.980 | 15.980 | MHz | extracted loop | CI |
+| Frequency at the typical trim code (57) | every corner | 13.577 | 19.527 | MHz | extracted loop | CI |
+| Trimmed frequency error | 27 C, 1.2 V, each process corner | -0.124 | 0.069 | % | extracted loop | CI |
+| Drift from the 27 C trim | -40 to 85 C, 1.2 V | -0.74 | 1.69 | % | extracted loop | CI |
+| Frequency change with supply | 1.08 to 1.32 V, 27 C, trimmed | -0.95 | 0.58 | % | extracted loop | CI |
+| Trim step, largest, as share of frequency | every corner | 0.524 | 0.543 | % | schematic (DAC at DC) | CI |
+| Trim DAC DNL, largest | every corner | 0.0006 | 0.030 | LSB | schematic (DAC at DC) | CI |
+| Trim DAC DNL, largest, 20 mismatch seeds | typ | 0.020 | 0.129 | LSB | schematic (DAC at DC) | CI |
+| Trim reach, code 0 against code 57 | every corner | -22.69 | -22.40 | % | extracted loop | CI |
+| Trim reach, code 127 against code 57 | every corner | 24.70 | 24.97 | % | extracted loop | CI |
+| Untrimmed spread, sigma over mean | typ, code 57, 20 seeds | | 1.05 | % | extracted loop | CI |
+| Duty cycle | every corner | 50.97 | 51.58 | % | extracted loop | CI |
 | First full-swing edge after EN | every corner | 511 | 540 | ns | extracted loop | CI |
-| Supply current, running | typ, trimmed to 16 MHz | | 383 | uA | extracted loop | CI |
+| Supply current, running | typ, trimmed to 16 MHz | | 385 | uA | extracted loop | CI |
 | Standby current, EN low | every corner | 0.021 | 0.94 | uA | extracted loop | CI |
 | Period jitter, rms (estimate from .noise) | every corner | 62 | 70 | ps | extracted loop | CI |
-| V-to-I loop phase margin | every corner | 56.7 | 69.7 | deg | schematic | CI |
-| Model frequency against transistors | code 57, every corner | 0.035 | 0.065 | % | model | CI |
-| Model DNL in frequency, all 128 codes | every corner | 0.137 | 0.158 | LSB | model | CI |
+| V-to-I loop phase margin | every corner | 60.0 | 67.5 | deg | schematic | CI |
+| Model frequency against transistors | code 57, every corner | 0.029 | 0.076 | % | model | CI |
+| Model DNL in frequency, all 128 codes | every corner | 0.135 | 0.155 | LSB | model | CI |
 
-The supply figure misses the specification's 0.75% at slow_cold (-1.02% at 1.08 V): the latch
-and switch drivers, whose delay follows the supply, hold about half of it, and the regulated rail
-for the timing loop that cures it is not built yet. The stretch figures of the specification are
-also missed: jitter (30 ps) and drift within 1.5% (1.71% at slow_cold at -40 C). The jitter
+The supply figure misses the specification's 0.75% at slow_cold (-0.95% at 1.08 V): the latch,
+the switch drivers and the comparators, whose delays follow the supply, hold it; the bias chain
+no longer does (ICH moves at most 0.027% over 1.08 to 1.32 V, dac bench). The regulator that the
+plan puts under the whole timing loop, lasrc_ldo, and the level shifter back to VDD, lasrc_out,
+are built and meet their own rows (phase margin 55.6 to 139.6 degrees, VDDL within 0.81 mV over
+the supply, a 4.9 mV dip on an edge, VDDL good 0.19 to 0.26 us after EN; rise and fall of
+lasrc_out within 0.066 ns), but the top level does not use them yet: with the loop on VDDL the
+supply figure read +0.12% at slow_cold, while VDDL still moved 17 to 25 mV during the benches'
+measured window. The stretch figures of the specification are also missed: jitter (30 ps) and
+drift within 1.5% (1.69% at slow_cold at -40 C). The jitter
 figure is an estimate from .noise, since ngspice has no periodic noise analysis.
 
 The standby current is taken from a transient that starts from rest with EN low, over its second
@@ -80,9 +88,9 @@ DAC's regular unit array should pack closer than the core, so this estimate is h
 
 ![Frequency against trim code](frequency_code.png)
 
-Frequency against trim code from the model at each corner ([sweep] run). At typ the model reads
--22.38% at code 0 and +24.56% at code 127 against code 57, where the transistors give -22.44% and
-+24.69% (range bench, [CI] run). The model's DNL in frequency, 0.14 to 0.16 LSB, is mostly the
+Frequency against trim code from the model at each corner ([sweep] run, commit 9f53aba). At typ
+the model read -22.38% at code 0 and +24.56% at code 127 against code 57, where the transistors
+gave -22.44% and +24.69% on that commit (range bench) and give -22.40% and +24.70% now ([CI] run). The model's DNL in frequency, 0.14 to 0.16 LSB, is mostly the
 curve's own compression: the fixed delays are a larger share of the shorter periods at high codes.
 
 ![Trimmed frequency against temperature](frequency_temperature.png)

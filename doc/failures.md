@@ -443,7 +443,11 @@ time moves by a fifth from run to run and the aim is not held. Listed again as c
 signoff/pending; no further attempt is recorded. One cost stays open to a later attempt: the
 model_sweep bench repeats the model bench's block runs (the DAC deck, the CT deck and three loop
 cell runs) at each corner, since each bench runs on its own and the sweep must read parameters of
-the same run.
+the same run. The two runs of 2026-12-25 evening, on clean clones of commits dbc5969
+and b115a04 (lasrc_ldo and lasrc_out with their benches added), took 28 minutes 32 seconds and
+29 minutes 47 seconds (spec checks 1,582 s; the second run's first two minutes overlapped the end
+of the first): inside the aim again, by 13 seconds in the second, so ci_time is off the pending
+list while the wall time keeps moving by a fifth from run to run.
 
 ## Supply sensitivity with the loop on a regulated rail: hand run before the resizing
 
