@@ -127,24 +127,6 @@ def minimum(times, values, start=0.0):
     return min(found)
 
 
-def first_edge(times, values, low, high, start=0.0):
-    """Time of the first full-swing edge after start, rising or falling: the first crossing of high
-    after the waveform has been at or below low, or of low after it has been at or above high."""
-    check_waveform(times, values)
-    been_low = been_high = False
-    for index in range(1, len(times)):
-        if times[index] < start:
-            continue
-        before, now = values[index - 1], values[index]
-        for level, armed, crossed in ((high, been_low, before < high <= now), (low, been_high, before > low >= now)):
-            if armed and crossed:
-                share = (level - before) / (now - before)
-                return times[index - 1] + share * (times[index] - times[index - 1])
-        been_low = been_low or now <= low
-        been_high = been_high or now >= high
-    raise MeasurementError(f"no full-swing edge between {low} V and {high} V after {start} s")
-
-
 def gap(times, first, second, level):
     """Least non-overlap of two gate drives that must never be high together: over every handover,
     the time from one falling through level to the other rising through level. Negative is overlap."""

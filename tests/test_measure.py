@@ -77,21 +77,6 @@ def test_crossings_by_edge():
         measure.crossings(times, values, 0.6, "up")
 
 
-def test_first_edge_needs_a_full_swing():
-    times = [0, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9, 6e-9]
-    values = [0.6, 0.7, 1.0, 0.1, 0.5, 1.2, 1.2]
-    assert measure.first_edge(times, values, 0.12, 1.08) == pytest.approx(4e-9 + 0.58 / 0.7 * 1e-9)
-    with pytest.raises(MeasurementError):
-        measure.first_edge(times, [0.5] * 7, 0.12, 1.08)
-
-
-def test_first_edge_falling_and_start():
-    times = [0, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9]
-    values = [1.2, 1.2, 0.7, 0.0, 0.0, 1.2]
-    assert measure.first_edge(times, values, 0.12, 1.08) == pytest.approx(2e-9 + 0.58 / 0.7 * 1e-9)
-    assert measure.first_edge(times, values, 0.12, 1.08, start=3e-9) == pytest.approx(4e-9 + 1.08 / 1.2 * 1e-9)
-
-
 def pwl(corners, times):
     values, index = [], 0
     for t in times:
@@ -187,8 +172,8 @@ def test_first_clock_edge_refuses_a_spurious_early_edge():
     values = [max(glitch, clock[index]) if index < len(clock) else glitch for index, glitch in enumerate(values)]
     found = measure.first_clock_edge(times, values, 0.12, 1.08, 62.5e-9)
     assert found == pytest.approx(400e-9 + 0.09e-9, abs=0.02e-9)
-    # the bare first full-swing edge is the glitch's
-    assert measure.first_edge(times, values, 0.12, 1.08) == pytest.approx(50e-9, abs=0.1e-9)
+    # the glitch is a full-swing rise: without the period after it, it would be the first edge
+    assert measure.crossings(times, values, 1.08, "rise")[0] == pytest.approx(50e-9, abs=0.1e-9)
 
 
 def test_first_clock_edge_needs_the_settled_period():

@@ -282,4 +282,4 @@ its neighbour, and the measurement), since drift and supply predict the trimmed 
 searching.
 
 The command benches share the Python package `lasrc` (measurements of frequency, duty, jitter,
-first edge and first clock edge, non-overlap and DAC linearity; the trim search), which has its own tests in tests/.
+first clock edge, non-overlap and DAC linearity; the trim search), which has its own tests in tests/.
