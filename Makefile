@@ -47,7 +47,7 @@ signoff:
 CROSSINGS := ss_cold_low,ff_hot_low,ff_cold_high,ss_bcs,ff_wcs
 crossings:
 	mkdir -p build
-	signoff sim crossings/lasrc.toml loop dac cmp loopcell osc --corner $(CROSSINGS) --samples 0 \
+	signoff sim crossings/lasrc.toml loop dac cmp loopcell osc ldo --corner $(CROSSINGS) --samples 0 \
 	  --out build/crossings 2>&1 | tee build/crossings.log
 
 # the model's parameters at the three corners, for the logic bench

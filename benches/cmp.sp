@@ -1,17 +1,30 @@
 * lasrc comparator gain, delay and offset
 
 .include spice/lasrc_cmp.spice
+.include spice/lasrc_ldo.spice
 
-Vdd vdd 0 {vdd}
+* the comparator's rail is VDDL from lasrc_ldo on the corner's supply, as in the macro, with its
+* VDDL-good latch set as the oscillator benches start it; Vdd, a 0 V ammeter between VDDL and the
+* comparator with its load, keeps i(vdd) their current. vddl is VDDL's nominal level (2.5 x
+* VREF), for the output thresholds
+.param vddl=1.0
+Vsup vsup 0 {vdd}
+Ven en 0 {vdd}
+Vreg vreg0 0 0.4
+Rreg vreg0 vreg 1k
+XLDO vsup 0 en vreg vl enl lasrc_ldo
+Vdd vdd vl 0
+.ic v(xldo.qb)=0 v(xldo.good)={vdd}
 
-* bias: 10 uA cascoded NMOS sink as in lasrc_vi, references on their own supply
+* bias: 5 uA cascoded NMOS sink as in lasrc_vi (one unit against a two-unit reference at 10 uA),
+* references on their own supply
 Vbs vbs 0 1.2
 Ibn vbs vn 10u
 XNR vn vn 0 0 sg13_lv_nmos w=4u l=2u m=2
 Ibv vbs vncl 2.5u
 XNV vncl vncl 0 0 sg13_lv_nmos w=0.5u l=8u
-XI1C ib vncl i1 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=2
-XI1 i1 vn 0 0 sg13_lv_nmos w=4u l=2u m=2
+XI1C ib vncl i1 0 sg13_lv_nmos w=4u l=0.5u ng=2
+XI1 i1 vn 0 0 sg13_lv_nmos w=4u l=2u
 Cbn vn 0 100f
 Cbv vncl 0 100f
 Cib ib 0 30f
@@ -28,31 +41,34 @@ Rin vis inn 1k
 XCMP vdd 0 inp inn ib cmpout lasrc_cmp
 
 * load: the gates that SETB drives in lasrc_loop, and the drain of its hold NMOS
-XQ1N q cmpout 0 0 sg13_lv_nmos w=0.74u l=0.13u
-XQ1P q cmpout vdd vdd sg13_lv_pmos w=2.24u l=0.13u
-XQLN ql q 0 0 sg13_lv_nmos w=0.74u l=0.13u
-XQLP ql q vdd vdd sg13_lv_pmos w=1.12u l=0.13u
-XF3N 0 cmpout 0 0 sg13_lv_nmos w=1.5u l=0.13u
-XF3P vdd cmpout vdd vdd sg13_lv_pmos w=2u l=0.13u
-XD3N 0 cmpout 0 0 sg13_lv_nmos w=1.5u l=0.13u
-XD3P vdd cmpout vdd vdd sg13_lv_pmos w=2u l=0.13u
+XQ1N q cmpout 0 0 sg13_lv_nmos w=2.22u l=0.13u
+XQ1P q cmpout vdd vdd sg13_lv_pmos w=6.72u l=0.13u ng=3
+XQLN ql q 0 0 sg13_lv_nmos w=2.22u l=0.13u
+XQLP ql q vdd vdd sg13_lv_pmos w=3.36u l=0.13u ng=2
+XF3N 0 cmpout 0 0 sg13_lv_nmos w=6.75u l=0.13u ng=3
+XF3P vdd cmpout vdd vdd sg13_lv_pmos w=9u l=0.13u ng=4
+XD3N 0 cmpout 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=2
+XD3P vdd cmpout vdd vdd sg13_lv_pmos w=9u l=0.13u ng=4
 XSN1 cmpout 0 0 0 sg13_lv_nmos w=0.3u l=0.13u
-CSETB cmpout 0 40f ; SETB's wire across the drawn core
+CSETB cmpout 0 47f ; SETB's wire across the drawn core (extraction)
 
 .option method=gear reltol=1e-4
 
 .tran 0.5n 310n 0 0.1n
 
-* trip level and gain (output from 0.6 to 0.4 VDD) on the slow ramp
-.meas tran trip_v find v(inn) when v(cmpout)='vdd/2' fall=1
+* trip level and gain (output from 0.6 to 0.4 VDDL) on the slow ramp, taken on the ramp as
+* applied: while the output falls, the comparator's kickback through the 1 kOhm moves v(inn) back
+* by tens of uV, about what the whole 0.6 to 0.4 swing takes, and on the regulated rail at
+* fast_hot it gave the gain a negative sign
+.meas tran trip_v find v(vis) when v(cmpout)='vddl/2' fall=1
 .meas tran trip_mv param='1000*trip_v'
-.meas tran vin_a find v(inn) when v(cmpout)='0.6*vdd' fall=1
-.meas tran vin_b find v(inn) when v(cmpout)='0.4*vdd' fall=1
-.meas tran gain param='0.2*vdd/(vin_b-vin_a)'
+.meas tran vin_a find v(vis) when v(cmpout)='0.6*vddl' fall=1
+.meas tran vin_b find v(vis) when v(cmpout)='0.4*vddl' fall=1
+.meas tran gain param='0.2*vddl/(vin_b-vin_a)'
 
 * delay on the plate ramp, from VHR (0.10 V) to the output at VDD/2
 .meas tran tx when v(inn)=0.1 rise=2
-.meas tran to when v(cmpout)='vdd/2' fall=2
+.meas tran to when v(cmpout)='vddl/2' fall=2
 .meas tran td_ns param='1e9*(to-tx)'
 
 * waiting current, output high, and current just after the trip, output low

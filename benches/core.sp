@@ -9,9 +9,10 @@ Ren ens en 1k
 XRB vdd nref 0 rppd w=1u l=165u
 XN0 nref nref 0 0 sg13_lv_nmos w=2u l=1u m=2
 
-* comparator bias sinks, 10 uA each
-XN1 ibc1 nref 0 0 sg13_lv_nmos w=2u l=1u
-XN2 ibc2 nref 0 0 sg13_lv_nmos w=2u l=1u
+* comparator bias sinks, 5 uA each, as lasrc_vi's (a quarter of the reference's width); at 10 uA
+* the comparators on a 1.0 V rail stuck low at fast_hot
+XN1 ibc1 nref 0 0 sg13_lv_nmos w=1u l=1u
+XN2 ibc2 nref 0 0 sg13_lv_nmos w=1u l=1u
 
 * VHR from an rppd divider, 0.1 V at 1.2 V
 XR1 vdd vhr 0 rppd w=1u l=211u
@@ -23,21 +24,24 @@ XP0 pref pref vdd vdd sg13_lv_pmos w=4u l=1u m=8
 XP2 ichc pref vdd vdd sg13_lv_pmos w=4u l=1u m=11
 Vich ichc ich 0
 
-XLOOP vdd 0 en ich vhr ibc1 ibc2 clk_out lasrc_loop
+* the loop's rail: in the macro lasrc_ldo regulates it to 2.5 x VREF; here a source at that
+* nominal level, which also enables the loop
+Vddl vddl 0 1.0
+XLOOP vddl 0 vddl ich vhr ibc1 ibc2 clk_out lasrc_loop
 
-* output load
-Cload clk_out 0 50f
-XLOAD clk_n clk_out vdd 0 sg13g2_inv_1
+* output load: about what lasrc_out's input and its wire present
+Cload clk_out 0 10f
+XLOAD clk_n clk_out vddl 0 sg13g2_inv_1
 
 * settled start: hold released, latch reset, plate A starting its ramp (inner nets named as
 * in the schematic; signoff names them as in the extraction where the loop is drawn)
-.ic v(xloop.xl.t)={vdd} v(xloop.xl.q)=0 v(xloop.xl.qb)={vdd} v(xloop.a)=-0.1 v(xloop.b)=0
+.ic v(xloop.xl.t)=1.0 v(xloop.xl.q)=0 v(xloop.xl.qb)=1.0 v(xloop.a)=-0.1 v(xloop.b)=0
 
 .option method=gear reltol=1e-4
 
 .control
 tran 0.5n 700n 0 0.2n
-let half = v(vdd)[0] / 2
+let half = v(vddl)[0] / 2
 
 * one cycle after 250 ns: B ramps and fires, then A ramps
 meas tran tsa when v(xloop.setb)=$&half fall=1 td=250n

@@ -14,9 +14,11 @@ XOA vdd 0 en vfb vref vg lasrc_opamp
 XVI vdd 0 en vg vfb vhr ibc1 ibc2 vbd vbdc lasrc_vi
 XD vdd 0 en vbd vbdc trim0 trim1 trim2 trim3 trim4 trim5 trim6 ich lasrc_dac
 
-* comparator bias inputs, a diode-connected PMOS each
-XL1 ibc1 ibc1 vdd vdd sg13_lv_pmos w=4u l=1u
-XL2 ibc2 ibc2 vdd vdd sg13_lv_pmos w=4u l=1u
+* comparator bias inputs, a diode-connected PMOS each, on the loop's rail VDDL
+* (1.0 V, the regulated rail's nominal level, whatever the supply)
+Vddl vddl 0 1.0
+XL1 ibc1 ibc1 vddl vddl sg13_lv_pmos w=4u l=1u
+XL2 ibc2 ibc2 vddl vddl sg13_lv_pmos w=4u l=1u
 
 * trim inputs through 1 kOhm
 VT0 tv0 0 0

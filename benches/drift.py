@@ -11,9 +11,12 @@ TRIM_TEMP = 27
 
 
 def figures(corner):
-    code, trimmed, found = bench.trim_by_prediction(corner, corner.vdd, TRIM_TEMP, TARGET_HZ)
-    frequency = bench.Clock(corner, "drift", corner.vdd, corner.temp)(code)
-    return {"drift_pct": 100 * (frequency / trimmed - 1), "trim_code": code}
+    trimming = bench.Clock(corner, "trim", corner.vdd, TRIM_TEMP)
+    code, trimmed, found = bench.trim_by_prediction(trimming, TARGET_HZ)
+    measuring = bench.Clock(corner, "drift", corner.vdd, corner.temp)
+    frequency = measuring(code)
+    return {"drift_pct": 100 * (frequency / trimmed - 1), "trim_code": code,
+            "vddl_settle_mv": bench.settle_mv(trimming, measuring)}
 
 
 if __name__ == "__main__":

@@ -34,8 +34,11 @@ RT5 tv5 trim5 1k
 VT6 tv6 0 {typ_bit6*vdd}
 RT6 tv6 trim6 1k
 
+* the comparators' rail, VDDL, at its nominal level (2.5 x VREF)
+VDDL vddl 0 1.0
+
 * the other comparator's bias input
-XL2 ibc2 ibc2 vdd vdd sg13_lv_pmos w=4u l=1u
+XL2 ibc2 ibc2 vddl vddl sg13_lv_pmos w=4u l=1u
 
 * DAC output through a replica of PA into a zero-volt sense
 XPA pd 0 ich ich sg13_lv_pmos w=8u l=0.13u
@@ -45,9 +48,9 @@ HSENSE isense 0 VPD 1
 RSENSE isense 0 1meg
 
 * comparator under test: VHR on INP, the plate on INN, loaded by the latch's input gate
-XCMP vdd 0 vhr plate ibc1 out lasrc_cmp
+XCMP vddl 0 vhr plate ibc1 out lasrc_cmp
 VPLATE plate vhr 0 ac 1
-XLOAD outn out vdd 0 sg13g2_inv_1
+XLOAD outn out vddl 0 sg13g2_inv_1
 
 
 .control

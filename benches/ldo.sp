@@ -1,13 +1,15 @@
 * lasrc_ldo: loop gain, line, edge dip, start and standby of the regulator under the timing loop
 
-* ---- the load: a copy of the timing loop's supply current on VDDL; the integrator updates
-* these from the whole oscillator's measured current
+* ---- the load: a copy of the timing loop's supply current on VDDL, from the whole oscillator's
+* runs on the extracted core (osc bench, the held run that finds the running load)
 * ihold: the two comparators' static current, drawn from the loop's enable on (hold load)
 .param ihold = 200u
-* idrv: the latch and switch drivers' average while the loop runs (running load ihold + idrv)
-.param idrv = 8u
-* qedge: the charge of one half period's driver edges, which come within about 1 ns
-.param qedge = 0.2p
+* idrv: what the loop draws above that while it runs (running load ihold + idrv): 25 uA at typ,
+* 22 at slow_cold, 37 at fast_hot
+.param idrv = 25u
+* qedge: the charge of one half period's driver edges, which come within a few ns: about 0.65 pC
+* at fast_hot, the largest (VDDL fell 16 mV on 40 pF at each edge)
+.param qedge = 0.65p
 * thalf: the half period at 16 MHz; tedge: the width of the edge current (0.2 ns flat top
 * and 0.1 ns ramps, so its charge is qedge)
 .param thalf = 31.25n

@@ -31,8 +31,11 @@ VT5 tv5 0 {typ_bit5*vdd}
 RT5 tv5 trim5 1k
 VT6 tv6 0 {typ_bit6*vdd}
 RT6 tv6 trim6 1k
-XL1 ibc1 ibc1 vdd vdd sg13_lv_pmos w=4u l=1u
-XL2 ibc2 ibc2 vdd vdd sg13_lv_pmos w=4u l=1u
+* comparator bias inputs, a diode-connected PMOS each, on the loop's rail VDDL
+* (1.0 V, the regulated rail's nominal level, whatever the supply)
+Vddl vddl 0 1.0
+XL1 ibc1 ibc1 vddl vddl sg13_lv_pmos w=4u l=1u
+XL2 ibc2 ibc2 vddl vddl sg13_lv_pmos w=4u l=1u
 XPA pd 0 ich ich sg13_lv_pmos w=8u l=0.13u ng=4
 VPD pd 0 0
 

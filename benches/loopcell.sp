@@ -28,11 +28,15 @@ RT6 tv6 trim6 1k
 * zero-volt sense in the ICH line
 Vich ichc ich 0
 
-XLOOP vdd 0 en ich vhr ibc1 ibc2 clk_out lasrc_loop
+* the loop on its rail at the regulator's nominal level (2.5 x VREF), which also enables it: the
+* cycle's own terms are taken here, and the oscillator benches run the loop on lasrc_ldo itself
+Vddl vddl 0 1.0
+XLOOP vddl 0 vddl ich vhr ibc1 ibc2 clk_out lasrc_loop
 
-* output load
-Cload clk_out 0 50f
-XLOAD clk_n clk_out vdd 0 sg13g2_inv_1
+* output load: the level shifter and buffer of the top level with their own load
+XOUT vdd vddl 0 en clk_out clk_vdd lasrc_out
+Cload clk_vdd 0 50f
+XLOAD clk_n clk_vdd vdd 0 sg13g2_inv_1
 
 * leakage probes: replicas of the off switches at the plate voltages; a twin
 * held far off carries the same capacitive current, so the difference is leakage
@@ -50,9 +54,9 @@ XQB qlb goff plb 0 sg13_lv_nmos w=12u l=0.13u ng=4
 BLA lka 0 V=i(vpla)-i(vqla)
 BLB lkb 0 V=i(vplb)-i(vqlb)
 
-* settled start: hold released, latch reset, plate A starting its ramp (inner nets named as
+* settled start on VDDL (1.0 V nominal): hold released, latch reset, plate A starting its ramp (inner nets named as
 * in the schematic; signoff names them as in the extraction where the loop is drawn)
-.ic v(xloop.xl.t)={vdd} v(xloop.xl.q)=0 v(xloop.xl.qb)={vdd} v(xloop.a)=-0.1 v(xloop.b)=0
+.ic v(xloop.xl.t)=1.0 v(xloop.xl.q)=0 v(xloop.xl.qb)=1.0 v(xloop.a)=-0.1 v(xloop.b)=0
 
 .option method=gear reltol=1e-4
 
@@ -60,7 +64,8 @@ BLB lkb 0 V=i(vplb)-i(vqlb)
 * measures follow one cycle whatever the start-up did.
 .control
 tran 0.5n 400n 0 0.2n
-let half = v(vdd)[0] / 2
+* the loop's nets swing over VDDL
+let half = v(vddl)[0] / 2
 
 * one cycle: A fires, B ramps and fires, A ramps and fires; a ramp is taken
 * 2 ns after the switches change over, clear of the plate's step

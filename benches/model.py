@@ -21,7 +21,7 @@ def figures(corner):
         period, duty = model.sweep(path, corner.folder, TYP_CODE, TYP_CODE)[TYP_CODE]
         modelled = 1 / period
 
-        measured, _ = transistors.result()
+        measured, _, _ = transistors.result()
 
     return {"error_pct": 100 * (modelled / measured - 1), "model_mhz": modelled / 1e6,
             "transistor_mhz": measured / 1e6, "model_duty_pct": duty, "loopcell_mhz": loop["freq_mhz"],

@@ -29,7 +29,14 @@ def figures(corner):
     gate_times, gate_a = waves["na.txt"]
     gap = measure.gap(gate_times, gate_a, waves["nb.txt"][1], bench.GATE_LEVEL)
     margin = min(measure.minimum(*waves[file], start=SETTLE) for file, _ in margins)
+    edges = [time for time in measure.crossings(times, clock, vdd / 2, "rise") if time >= SETTLE]
     settled = {"freq_mhz": frequency / 1e6, "duty_pct": duty, "gap_ps": gap * 1e12, "dac_margin_mv": margin * 1e3}
+    try:
+        settled["vddl_settle_mv"] = measure.movement(*waves["vddl.txt"], edges) * 1e3
+    except measure.MeasurementError as error:
+        # a loop too slow for three rises in the window (the planted R1/R2 fault) still gives its
+        # frequency; vddl_settle_mv is left out, and signoff fails its row for want of a value
+        print(f"vddl_settle_mv not measured: {error}", file=sys.stderr)
 
     # a mismatch sample is judged on its settled run alone
     if os.environ.get("SIGNOFF_SEED"):

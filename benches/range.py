@@ -11,7 +11,8 @@ from lasrc import TYP_CODE, bench  # noqa: E402
 def figures(corner):
     measure_at = bench.Clock(corner, "range", corner.vdd)
     nominal = measure_at(TYP_CODE)
-    return {"low_pct": 100 * (measure_at(0) / nominal - 1), "high_pct": 100 * (measure_at(127) / nominal - 1)}
+    return {"low_pct": 100 * (measure_at(0) / nominal - 1), "high_pct": 100 * (measure_at(127) / nominal - 1),
+            "vddl_settle_mv": bench.settle_mv(measure_at)}
 
 
 if __name__ == "__main__":

@@ -28,7 +28,9 @@ Xdut vdd 0 en vref trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk_out lasrc
 Cload clk_out 0 50f
 Xnext clk_next clk_out vdd 0 sg13g2_inv_1
 
-.option method=gear reltol=1e-4
+* the trapezoidal rule, as in the whole-oscillator runs: Gear stopped at slow_cold with 'timestep
+* too small' at the supply's branch about 1 us into the run (at 2 ns and at 1 ns of maximum step)
+.option method=trap reltol=1e-4
 
 * Start from rest rather than from an operating point, which with every branch off finds
 * no solution (gmin stepping fails) and then takes minutes; the current is taken over the

@@ -11,9 +11,12 @@ TRIM_VDD = 1.2
 
 
 def figures(corner):
-    code, trimmed, found = bench.trim_by_prediction(corner, TRIM_VDD, corner.temp, TARGET_HZ)
-    frequency = bench.Clock(corner, "supply", corner.vdd)(code)
-    return {"change_pct": 100 * (frequency / trimmed - 1), "trim_code": code}
+    trimming = bench.Clock(corner, "trim", TRIM_VDD, corner.temp)
+    code, trimmed, found = bench.trim_by_prediction(trimming, TARGET_HZ)
+    measuring = bench.Clock(corner, "supply", corner.vdd)
+    frequency = measuring(code)
+    return {"change_pct": 100 * (frequency / trimmed - 1), "trim_code": code,
+            "vddl_settle_mv": bench.settle_mv(trimming, measuring)}
 
 
 if __name__ == "__main__":

@@ -18,7 +18,8 @@ def figures(corner):
             found[end] = measure_at(end)
     low, high = trim.spares(found[0], frequency, found[trim.TOP])
     return {"error_pct": trim.error_pct(frequency, TARGET_HZ), "idd_ua": measure_at.currents[code] * 1e6,
-            "code": code, "spare_low_pct": low, "spare_high_pct": high}
+            "code": code, "spare_low_pct": low, "spare_high_pct": high,
+            "vddl_settle_mv": bench.settle_mv(measure_at)}
 
 
 if __name__ == "__main__":

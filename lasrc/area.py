@@ -7,7 +7,7 @@ from lasrc.measure import MeasurementError
 from lasrc.spice import ROOT
 
 DRAWN = ("lasrc_loop", "lasrc_cmp", "lasrc_latch")
-UNDRAWN = ("lasrc_opamp", "lasrc_vi", "lasrc_dac")
+UNDRAWN = ("lasrc_opamp", "lasrc_vi", "lasrc_dac", "lasrc_ldo", "lasrc_out")
 SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3}
 
 # Footprints in um: a transistor's fingers each carry one source or drain strip of 0.5 um and

@@ -168,3 +168,29 @@ def first_clock_edge(times, values, low, high, settled_period, start=0.0, tolera
     raise MeasurementError(f"no rising edge after {start} s followed by a period within {tolerance:.0%} of "
                            f"{settled_period} s ({len(rises)} full-swing rises)")
 
+
+def movement(times, values, edges):
+    """Spread (largest less least) of the waveform's means over the intervals between successive
+    edges: a supply's slow movement over a measured window, with the ripple of each period
+    averaged out."""
+    if len(edges) < 3:
+        raise MeasurementError(f"movement needs at least three edges, got {len(edges)}")
+    means = [average(times, values, earlier, later) for earlier, later in zip(edges, edges[1:])]
+    return max(means) - min(means)
+
+
+def running_load(times, current, clock_times, clock, level):
+    """What a load draws once its clock runs, against what it drew at the start: (step, release).
+    step is the load's mean over the second whole period (rises 2 to 3 through level) less its
+    first value. Its switching charge comes in bursts every half period from about the first rise
+    on, so a step of that size a quarter period before the first rise carries the same charge by
+    each burst's middle: release is that time."""
+    check_waveform(times, current)
+    rises = crossings(clock_times, clock, level, "rise")
+    if len(rises) < 3:
+        raise MeasurementError(f"the running load needs three rising edges through {level} V, got {len(rises)}")
+    period = rises[2] - rises[1]
+    release = rises[0] - period / 4
+    if release <= times[0]:
+        raise MeasurementError(f"the first rise at {rises[0]} s comes less than a quarter period after the start")
+    return average(times, current, rises[1], rises[2]) - current[0], release

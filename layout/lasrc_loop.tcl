@@ -661,7 +661,7 @@ set B(xn) [set B(xp) [expr {$up_x + 0.8 * [llength $up_nets] + 0.5}]]
 # their fingers no deeper than the input pair's; every PMOS in one well at VDD
 lassign $SIZE(cmp,XM1A) - pair_w - pair_nf
 set row_finger [expr {$pair_w / $pair_nf}]
-bias_units {XMB1 XMB2} IB IB VDD $row_finger
+bias_units {XMB1} IB IB VDD $row_finger
 bias_units {XT1A XT1B XT1C XT1D} T1 IB VDD $row_finger
 bias_units {XTAA XTAB XTAC XTAD} TA IB VDD $row_finger
 
@@ -678,7 +678,7 @@ dummy XM1A VDD
 # second stage ABBA over its loads, beside the input pair, then its tail
 set x_second $B(xp)
 abba {XM3 E1 D1 T2} {XM4 E2 D2 T2}
-bias_units {XT2A XT2B XT2C XT2D} T2 IB VDD $row_finger
+bias_units {XT2A XT2B} T2 IB VDD $row_finger
 bias_units {XT3A XT3B XT3C XT3D} T3 IB VDD $row_finger
 dev XM5 F1 E1 T3
 dev XM6 F2 E2 T3

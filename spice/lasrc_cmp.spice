@@ -3,8 +3,7 @@
 .subckt lasrc_cmp VDD VSS INP INN IB OUT
 
 * bias from the sunk IB current, 5 uA units of W4/L1
-XMB1 IB IB VDD VDD sg13_lv_pmos w=4u l=1u ; two units carry IB
-XMB2 IB IB VDD VDD sg13_lv_pmos w=4u l=1u
+XMB1 IB IB VDD VDD sg13_lv_pmos w=4u l=1u ; one unit carries IB, 5 uA: the second unit's 5 uA went to the supply current budget
 
 * first stage: 20 uA tail
 XT1A T1 IB VDD VDD sg13_lv_pmos w=4u l=1u
@@ -46,14 +45,15 @@ XA2C D2 Y TA VDD sg13_lv_pmos w=16u l=0.5u ng=2
 XRB INN Y VSS rppd w=0.5u l=50u b=0 ; about 26 kOhm, sets the lead
 XCY Y VSS cap_cmim w=10u l=10u ; about 150 fF
 
-* second stage: 20 uA tail, offset divided by the first stage's gain
+* second stage: 10 uA tail, offset divided by the first stage's gain. Two units, not four: the
+* supply current budget with lasrc_ldo takes 10 uA from each comparator, and here it costs no
+* speed (at slow_cold on VDDL the loop's comparator delay read 0.58 ns against 0.61 ns with four
+* units, while three units in the third stage gave 0.93 ns)
 XT2A T2 IB VDD VDD sg13_lv_pmos w=4u l=1u
 XT2B T2 IB VDD VDD sg13_lv_pmos w=4u l=1u
-XT2C T2 IB VDD VDD sg13_lv_pmos w=4u l=1u
-XT2D T2 IB VDD VDD sg13_lv_pmos w=4u l=1u
 XM3 E1 D1 T2 VDD sg13_lv_pmos w=16u l=0.5u ng=2 ; 8 um2: about 0.2 mV at the input
 XM4 E2 D2 T2 VDD sg13_lv_pmos w=16u l=0.5u ng=2
-XR3 E1 VSS VSS rppd w=1u l=60u b=0 ; 16 kOhm, E near 0.16 V
+XR3 E1 VSS VSS rppd w=1u l=60u b=0 ; 16 kOhm, E near 0.08 V
 XR4 E2 VSS VSS rppd w=1u l=60u b=0
 
 * third stage: 20 uA tail into NMOS diodes with 0.5 cross-coupling
@@ -85,10 +85,10 @@ XOP PP H1 VDD VDD sg13_lv_pmos w=3u l=0.13u
 XPK PP VDD VSS VSS sg13_lv_nmos w=0.15u l=4u ; keeper: holds PP low, so OUT low, with IB off
 
 * output inverters for the latch inputs and their wiring
-XI1N Q PP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XI1P Q PP VDD VDD sg13_lv_pmos w=1u l=0.13u
-XI2N OUT Q VSS VSS sg13_lv_nmos w=2u l=0.13u ; drives about 50 fF
-XI2P OUT Q VDD VDD sg13_lv_pmos w=4u l=0.13u
+XI1N Q PP VSS VSS sg13_lv_nmos w=1.5u l=0.13u ; three times the unit, to drive the larger last stage
+XI1P Q PP VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; three times the unit, to drive the larger last stage
+XI2N OUT Q VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 ; drives about 90 fF: the wire and the latch at three times the unit
+XI2P OUT Q VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6 ; drives about 90 fF: the wire and the latch at three times the unit
 
 * estimated wire loads, for simulation of this schematic
 * Node totals from the drawn core's extraction (signoff extract, typ), coupling counted

@@ -78,10 +78,11 @@ XSZB nzb win nr VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * ---- replica of one stage-2 unit: with CZ at 0 V it presets n1 to the gate voltage that gives
 * the hold load, so VDDL comes up on the preset and the integrator only trims it
-* replica current 1.52 x I1 less 1.5 x I2, about 0.37 uA, one twelfth of stage 2; W 3.04 um
-* centres the integrator's share (nz - nr) within 0.5 mV at typ, slow_cold and fast_hot
-XPR nr vpb VDD VDD sg13_lv_pmos w=3.04u l=2u
-XN2C nr n2t VSS VSS sg13_lv_nmos w=1.5u l=4u
+* replica current 1.065 x I1 less 1.05 x I2, about 0.26 uA, one twelfth of stage 2 at the hold
+* load through the 70:1 mirror (0.7 times the 0.37 uA it had at 50:1, with both sources scaled so
+* that it keeps their flatness in VDD; at 0.37 uA the start overshot to 1.17 V at fast_hot)
+XPR nr vpb VDD VDD sg13_lv_pmos w=2.13u l=2u
+XN2C nr n2t VSS VSS sg13_lv_nmos w=1.05u l=4u
 * cascoded like stage 2, so that both units see the same drain voltage (DIBL); one twelfth of
 * its width
 XRPC nr vpb rd VSS sg13_lv_nmos w=1u l=0.5u
@@ -89,7 +90,7 @@ XR rd nr sr VSS sg13_lv_nmos w=0.3u l=2u
 XRR sr srg VSS rppd w=0.5u l=196u b=0
 XSRG srg EN VSS VSS sg13_lv_nmos w=0.33u l=0.13u
 
-* ---- stage 2: twelve units of W 0.3/L 2 with 100 kOhm each, about 0.37 uA a unit at the hold
+* ---- stage 2: twelve units of W 0.3/L 2 with 100 kOhm each, about 0.26 uA a unit at the hold
 * load; the degeneration sets its transconductance (about 60 uS) and the small units keep the
 * gate capacitance on n1 low
 XSC pgd vpb sd VSS sg13_lv_nmos w=12u l=0.5u
@@ -120,14 +121,15 @@ XRS12 s12 s2g VSS rppd w=0.5u l=196u b=0
 * cuts the path pgd - XSC - units in standby (about 20 nA at fast_hot otherwise)
 XS2G s2g EN VSS VSS sg13_lv_nmos w=4u l=0.13u
 
-* ---- pass device and its diode, 50:1
-* W 250/L 0.5: 250 uA at slow_cold with Vsg 0.53 V; vdss does not fall below about 87 mV at
-* -40 C at any width, so at 80 mV of dropout it cannot be saturated there (about -40 mV); L 0.5
-* and no more width keep its off current at fast_hot to 65 nA of the 0.1 uA standby budget
+* ---- pass device and its diode, 70:1
+* W 350/L 0.5: with 72 pF to charge, W 250 (50:1) left VDDL good 0.35 us after EN at slow_cold,
+* its gate already at 0.52 V from a 1.08 V supply; 350 brings it to 0.29 us. vdss does not fall
+* below about 87 mV at -40 C at any width, so at 80 mV of dropout it cannot be saturated there
+* (-34 mV); L 0.5 keeps its off current at fast_hot near 0.1 uA
 XD pgd pgd VDD VDD sg13_lv_pmos w=5u l=0.5u
 * 0 V: the loop's single point (every path meets at the pass gate), opened by the ldo bench
 VLG pg pgd 0
-XP VDDL pg VDD VDD sg13_lv_pmos w=250u l=0.5u ng=50
+XP VDDL pg VDD VDD sg13_lv_pmos w=350u l=0.5u ng=70
 
 * ---- start boost: while VDDL is below about 0.6 V (tbst = 0.56 VDDL against VREF, with the
 * VREF side 8 times wider) a further 0.5 uA goes into n1; its output is cut once VDDL is good
@@ -195,10 +197,13 @@ XRD01 dv1 VSS VSS rppd w=0.5u l=19.2u b=0
 XCDT VDDL fb cap_cmim w=16u l=16u
 XCDB fb VSS cap_cmim w=20u l=20u
 
-* ---- decoupling, 40 pF: PMOS capacitors (gate on VSS, source, drain and n-well on VDDL) at the
+* ---- decoupling, 72 pF: PMOS capacitors (gate on VSS, source, drain and n-well on VDDL) at the
 * kit's decap cell length class; the same 12 fF/um2 as NMOS with gate on VDDL but about a sixth
-* of its gate leakage at fast_hot (0.5 against 2.8 uA); 0.2 pC per edge gives 5 mV
+* of its gate leakage at fast_hot (0.9 against 5 uA). The loop's edges take about 0.65 pC from
+* VDDL a half period (a 16 mV drop on 40 pF in the oscillator's run at fast_hot), so 72 pF keeps
+* the ldo deck's dip under 9 mV
 XC1 VDDL VSS VDDL VDDL sg13_lv_pmos w=830u l=4u ng=83
+XC2 VDDL VSS VDDL VDDL sg13_lv_pmos w=660u l=4u ng=66
 
 * ---- VDDL-good detector: tdet (21/50 of VDDL) against VREF, 0.5 uA tail, always on so that the
 * operating point with VDDL up has the latch set and no other state

@@ -3,14 +3,17 @@
 .subckt lasrc_loop VDD VSS EN ICH VHR IBC1 IBC2 CLK_OUT
 
 * timing capacitor, bottom plate (MINUS) on B
-XCT A B cap_cmim w=50.6u l=50.6u ; 3.83 pF: the fast corner trims near code 12 and the slow near 107, 5% of reach spare each side (extracted core)
+XCT A B cap_cmim w=50.4u l=50.4u ; 3.80 pF: with the loop on VDDL the typical corner sits at 16 MHz at code 57 (extracted core)
 
 * grounding switches
-* Ron*W is 0.70 kOhm*um (typ) to 0.85 (slow_cold) and the off leakage 6.8 nA/um at
-* fast_hot, 0.1 V below gate and bulk: 13 um keeps the Ron term under 2 % of T at
-* code 57, where the fast corner's period is shortest, and the leakage under 0.5 % of ICH.
-XNA A NA VSS VSS sg13_lv_nmos w=13u l=0.13u ng=4 ; product rule, see above
-XNB B NB VSS VSS sg13_lv_nmos w=13u l=0.13u ng=4 ; product rule, see above
+* Ron*W is 0.70 kOhm*um (typ) to 0.85 (slow_cold) at 1.2 V of gate drive and the off
+* leakage 6.8 nA/um at fast_hot, 0.1 V below gate and bulk. On VDDL (about 1.0 V) the gate
+* drive falls: at 16 um (1.2 times the 13 um that held the Ron term under 2 % of T on 1.2 V
+* gates) the drawn core alone read 2.04 % at fast_hot, so 18 um keeps the Ron term under 2 % of
+* T at code 57, where the fast corner's period is shortest, and the leakage (about 0.4 %) under
+* 0.5 % of ICH.
+XNA A NA VSS VSS sg13_lv_nmos w=18u l=0.13u ng=4 ; product rule, see above
+XNB B NB VSS VSS sg13_lv_nmos w=18u l=0.13u ng=4 ; product rule, see above
 
 * steering switches, common gate, in a well of their own tied to ICH: without the body
 * effect of a VDD well the ICH node sits 50 mV lower at ss and 100 mV at ff, which the DAC's

@@ -32,12 +32,15 @@ XN6 n6d n1 n6s VSS sg13_lv_nmos w=3u l=1u
 XS6 n6s EN VSS VSS sg13_lv_nmos w=4u l=0.13u
 XP7 OUT vpb VDD VDD sg13_lv_pmos w=8u l=1u ng=2
 
-* Miller compensation, 2.4 pF and about 16 kOhm: the V-to-I stage adds a gain of
-* about 4 inside the loop, so Cc sets 13 to 20 MHz of loop crossover. XN6C took about 7
-* degrees at fast_hot (57 to 50); 16 kOhm instead of 13 moves the zero down and gives them
-* back (60 to 68 degrees, crossover 16 to 20 MHz) without a larger Cc.
-XCC n1 ncz cap_cmim w=40u l=40u
-XRZ ncz OUT VSS rppd w=0.5u l=30u b=0
+* Miller compensation, 3.45 pF and about 13 kOhm: the V-to-I stage adds a gain of
+* about 4 inside the loop, so Cc sets about 10 MHz of loop crossover. Above the zero the gain is
+* gm1 x RZ times that stage's: with 2.4 pF and 16 kOhm the loop crossed at 43 MHz with 38.8
+* degrees at the ff_cold_high crossing (60 to 68 at the three corners); a larger Cc alone left
+* that crossover (41 to 46 degrees at 3.1 to 4.5 pF), 3.45 pF with 11 kOhm lost the fast_hot
+* corner (45.0 degrees); 3.45 pF with 13 kOhm gives 60.7 to 77.5 degrees at the corners and
+* 49.4 to 74.1 at the crossings (loop bench).
+XCC n1 ncz cap_cmim w=48u l=48u
+XRZ ncz OUT VSS rppd w=0.5u l=24u b=0
 
 * power-down
 * n1 is held at VDD, not VSS, so that Cc starts near its operating voltage

@@ -56,11 +56,12 @@ XNV vncl vncl VSS VSS sg13_lv_nmos w=0.5u l=8u
 XNDC vnd vncl nd VSS sg13_lv_nmos w=16u l=0.5u ng=4
 XND nd vnd VSS VSS sg13_lv_nmos w=8u l=16u
 
-* comparator bias sinks, 10 uA each
-XI1C IBC1 vncl i1 VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=2
-XI1 i1 vn VSS VSS sg13_lv_nmos w=4u l=2u m=2
-XI2C IBC2 vncl i2 VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=2
-XI2 i2 vn VSS VSS sg13_lv_nmos w=4u l=2u m=2
+* comparator bias sinks, 5 uA each (one unit of the NMOS reference): each comparator mirrors it
+* at one unit to 5 uA a unit of its tails
+XI1C IBC1 vncl i1 VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XI1 i1 vn VSS VSS sg13_lv_nmos w=4u l=2u
+XI2C IBC2 vncl i2 VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XI2 i2 vn VSS VSS sg13_lv_nmos w=4u l=2u
 
 * DAC master, 20 uA, about 171 units
 * 114 fingers of W2/L4, as in the DAC's base: 1.5 units of W4/L12 a finger, a ninth

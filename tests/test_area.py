@@ -37,7 +37,8 @@ def test_cell_counts_each_instance():
 
 def test_estimate_scales_by_the_drawn_density():
     texts = {"lasrc_loop": LOOP, "lasrc_cmp": CMP, "lasrc_dac": DAC, "lasrc_opamp": ".subckt lasrc_opamp\n.ends\n",
-             "lasrc_vi": ".subckt lasrc_vi\n.ends\n"}
+             "lasrc_vi": ".subckt lasrc_vi\n.ends\n", "lasrc_ldo": ".subckt lasrc_ldo\n.ends\n",
+             "lasrc_out": ".subckt lasrc_out\n.ends\n"}
     loop = 11.2 * 21.2 + 2.5 * 3.5 + 2 * 10.0
     figures = area.estimate(2 * loop, texts)
     assert figures["core_ratio"] == pytest.approx(2.0)

@@ -197,3 +197,66 @@ def test_first_clock_edge_fails_without_a_clock():
     with pytest.raises(MeasurementError):
         measure.first_clock_edge(times, [0.0] * 100, 0.12, 1.08, 0.0)
 
+
+def test_movement_averages_out_ripple_and_keeps_a_drift():
+    period = 62.5e-9
+    times = [index * 0.5e-9 for index in range(2001)]
+    edges = [index * period for index in range(17)]
+    ripple = [1.0 - 0.01 * ((time % period) / period) for time in times]
+    assert measure.movement(times, ripple, edges) == pytest.approx(0.0, abs=2e-6)
+    # a drift of 2 mV over the window: the means of the first and last periods lie 2 mV * 15/16 apart
+    drift = [value + 0.002 * time / 1e-6 for value, time in zip(ripple, times)]
+    assert measure.movement(times, drift, edges) == pytest.approx(0.002 * 15 / 16, rel=1e-3)
+    # either sign of drift gives the same spread
+    falling = [value - 0.002 * time / 1e-6 for value, time in zip(ripple, times)]
+    assert measure.movement(times, falling, edges) == pytest.approx(0.002 * 15 / 16, rel=1e-3)
+
+
+def test_movement_fails_on_too_few_edges_or_a_window_outside():
+    times = [index * 1e-9 for index in range(100)]
+    values = [1.0] * 100
+    with pytest.raises(MeasurementError):
+        measure.movement(times, values, [10e-9, 20e-9])
+    with pytest.raises(MeasurementError):
+        measure.movement(times, values, [10e-9, 50e-9, 150e-9])
+
+
+def burst_load(static, burst, period, first, stop, step=0.1e-9):
+    """A load of static current with a burst of 1 ns of charge time (ten samples, trapezoid rule)
+    every half period from first on, and its clock, rising at first and every period after it."""
+    times = [index * step for index in range(int(round(stop / step)) + 1)]
+    current, clock = [], []
+    for time in times:
+        since = time - first
+        in_burst = since >= -step / 2 and ((since + step / 2) % (period / 2)) < 1e-9
+        current.append(static + (burst if in_burst else 0.0))
+        clock.append(1.2 if since >= 0 and (since % period) < period / 2 else 0.0)
+    return times, current, clock
+
+
+def test_running_load_known_answer():
+    # bursts of 1 mA for 1 ns every 31.25 ns: 32 uA of mean above a static 200 uA
+    times, current, clock = burst_load(200e-6, 1e-3, 62.5e-9, 30e-9, 250e-9)
+    step, release = measure.running_load(times, current, times, clock, 0.6)
+    assert step == pytest.approx(1e-3 * 1e-9 / 31.25e-9, rel=0.01)
+    assert release == pytest.approx(30e-9 - 62.5e-9 / 4, abs=0.2e-9)
+
+
+def test_running_load_follows_the_period_and_the_static_current():
+    # twice the period halves the step; the static current does not enter it; a later first rise
+    # moves the release with it
+    times, current, clock = burst_load(50e-6, 1e-3, 125e-9, 40e-9, 450e-9)
+    step, release = measure.running_load(times, current, times, clock, 0.6)
+    assert step == pytest.approx(1e-3 * 1e-9 / 62.5e-9, rel=0.01)
+    assert release == pytest.approx(40e-9 - 125e-9 / 4, abs=0.2e-9)
+
+
+def test_running_load_fails_without_three_rises_or_an_early_rise():
+    times, current, clock = burst_load(200e-6, 1e-3, 62.5e-9, 30e-9, 120e-9)
+    with pytest.raises(MeasurementError):
+        measure.running_load(times, current, times, clock, 0.6)
+    times, current, clock = burst_load(200e-6, 1e-3, 62.5e-9, 10e-9, 250e-9)
+    with pytest.raises(MeasurementError):
+        measure.running_load(times, current, times, clock, 0.6)
+    with pytest.raises(MeasurementError):
+        measure.running_load(times, current[:-1], times, clock, 0.6)

@@ -16,8 +16,9 @@ Oscillator" (Journal of Huaqiao University, 2017), section 2.
 VREF --1k--> [lasrc_opamp] --VG--> [lasrc_vi: master, R1+R2, VHR tap] --IBC1,IBC2--> comparator bias
                   ^  VFB                |  DAC master with PA replica --VBD,VBDC--> [lasrc_dac] <-- TRIM[6:0]
                   +---------------------+                                                | ICH
-EN ----------------------------------------------------------> [lasrc_loop: CT, NA NB PA PB,  v
-                                                                 2 x lasrc_cmp, lasrc_latch] --> CLK_OUT
+VREF, EN --> [lasrc_ldo] --VDDL (2.5 x VREF), EN_L once VDDL is good--+                  v
+                                             [lasrc_loop on VDDL: CT, NA NB PA PB,
+                                              2 x lasrc_cmp, lasrc_latch] --CLK_L--> [lasrc_out] --> CLK_OUT
 ```
 
 | block | file | contents |
@@ -27,8 +28,8 @@ EN ----------------------------------------------------------> [lasrc_loop: CT, 
 | lasrc_vi | spice/lasrc_vi.spice | PMOS master and cascode into R1+R2 (VHR = 0.10 V), comparator bias sinks, DAC master |
 | lasrc_dac | spice/lasrc_dac.spice | base of 180 units and 7 binary bits, one instance a unit, steered to ICH or a dump node |
 | lasrc_loop | spice/lasrc_loop.spice | CT, grounding switches NA/NB, steering switches PA/PB, two comparators, latch |
-| lasrc_ldo | spice/lasrc_ldo.spice | regulator for the timing loop (VDDL = 2.5 x VREF), decoupling, VDDL-good detector raising EN_L, power-down; judged alone by the ldo bench, not yet in the top level |
-| lasrc_out | spice/lasrc_out.spice | level shifter from VDDL to VDD, cleared while EN is low, and output buffer; judged alone by the out bench, not yet in the top level |
+| lasrc_ldo | spice/lasrc_ldo.spice | regulator for the whole timing loop (VDDL = 2.5 x VREF), 72 pF of decoupling, VDDL-good detector raising EN_L, the loop's enable, power-down |
+| lasrc_out | spice/lasrc_out.spice | level shifter from the loop's clock on VDDL to VDD, cleared while EN is low, and output buffer |
 | lasrc_cmp | spice/lasrc_cmp.spice | PMOS-input comparator with a slope lead, push-pull stage and output inverters |
 | lasrc_latch | spice/lasrc_latch.spice | NAND SR latch, start-up hold, switch drivers, output buffer |
 | lasrc_trim | rtl/lasrc_trim.sv | production-trim logic: cycle counter, synchroniser and toggle handshake, successive-approximation search, watchdog |
@@ -57,13 +58,15 @@ The picture is made by `make layout-png` (layout/lasrc_loop_png.py).
 |---|---|---|
 | VREF, Iref | 0.40 V, 20 uA | bench reference through 1 kOhm, R1 + R2 = 20 kOhm of rppd |
 | VHR | 0.100 V | R2 = 5 kOhm, one of four equal rppd segments |
-| CT | 3.83 pF, one cap_cmim 50.6 um square | on the drawn core's extraction, the fast corner trims to code 12 and the slow to code 107, with at least 5% of reach beyond each (16.01 MHz at the typical trim code at typ) |
+| CT | 3.80 pF, one cap_cmim 50.4 um square | on the drawn core's extraction with the loop on VDDL, the fast corner trims to code 11 and the slow to code 109, with at least 5% of reach beyond each |
 | DAC unit | W 4 um, L 12 um, about 114 nA | one instance a unit; unit sigma(I)/I 0.64% over 20 seeds |
 | ICH | (180 + code) units; 27.5 uA at code 57 (ICH/Iref 1.376 at typ, dac bench) | base of 180 units (W2/L4 fingers) and bits of 1 to 64; the DAC master has its own NMOS reference of W8/L16 |
-| NA, NB | W 13 um, L 0.13 um | Ron term at most 2% of T, off leakage at most 0.5% of ICH |
+| NA, NB | W 18 um, L 0.13 um | Ron term at most 2% of T with gates on VDDL (about 1.0 V), off leakage at most 0.5% of ICH |
 | PA, PB | W 8 um, L 0.13 um, in a well of their own tied to ICH | common-gate steering; without body effect the ICH node sits 50 to 100 mV lower, which the DAC's cascodes keep as headroom at 1.08 V |
-| comparators | resistor-loaded PMOS pair of 24 um2 a side and its twin as a slope lead, 20 uA each; about 110 uA in all from 10 uA of IBC | offset sigma at most 1.4 mV, delay at most 0.8 ns on the plate ramp |
-| start-up hold | 0.52 us rppd and cap_cmim timer | releases after the bias has settled |
+| comparators | resistor-loaded PMOS pair of 24 um2 a side and its twin as a slope lead, on VDDL; about 95 uA each from 5 uA of IBC | offset sigma at most 1.4 mV, delay at most 0.8 ns on the plate ramp, supply current at most 380 uA with lasrc_ldo |
+| latch and drivers | three times the first cut's widths, on VDDL | in-loop driver delay at most 0.79 ns at slow_cold on 1.0 V (design review R20) |
+| VDDL | 2.5 x VREF, about 1.0 V, 72 pF of PMOS decoupling, pass device W 350 um | lasrc_ldo; moves at most 0.74 mV over 1.08 to 1.32 V, dips under 9 mV on the loop's edges |
+| start-up hold | 0.52 us rppd and cap_cmim timer, started by EN_L | releases after the bias has settled |
 
 The typical trim code is 57 (`typ_code` in spice/lasrc_code.spice, which every
 simulation includes and lasrc/__init__.py reads): the typical corner sits near
@@ -252,20 +255,20 @@ files into tests/cases for the logic bench.
 
 | bench | kind | what it measures |
 |---|---|---|
-| osc | command, benches/osc.py | frequency and duty at the typical trim code from an operating point, first full-swing edge after EN, NA/NB non-overlap, saturation margin of the DAC's base stack while running |
-| range | command, benches/range.py | frequency at codes 0 and 127 against the typical trim code |
-| trim | command, benches/trim.py | successive approximation on measured frequencies from bit 6 down, then the nearer of the found code and the next; trimmed error and supply current |
+| osc | command, benches/osc.py | frequency and duty at the typical trim code from an operating point, first edge after EN from rest, NA/NB non-overlap, saturation margin of the DAC's base stack while running, VDDL's movement over the measured window |
+| range | command, benches/range.py | frequency at codes 0 and 127 against the typical trim code; VDDL's movement |
+| trim | command, benches/trim.py | successive approximation on measured frequencies from bit 6 down, then the nearer of the found code and the next; trimmed error, supply current and VDDL's movement |
 | drift | command, benches/drift.py | trimmed at 27 C by prediction from two periods and the DAC's unit count, checked against the next code, measured at -40 and 85 C |
 | supply | command, benches/supply.py | trimmed at 1.2 V the same way, measured at 1.08 and 1.32 V |
 | dac | deck, benches/dac.sp | all 128 codes at DC through a replica of PA into 0 V; python3 -m lasrc.dac turns the table into steps and DNL |
 | dac_unit | deck, benches/dac_unit.sp | one unit's current, for its 20-seed spread |
 | loop | deck, benches/loop.sp | phase margin of the op-amp and V-to-I loop, and a step response |
-| loopcell | deck, benches/loopcell.sp | leakage, Ron term, injection and delays of the timing loop |
+| loopcell | deck, benches/loopcell.sp | leakage, Ron term, injection and delays of the timing loop, on a 1.0 V source for VDDL |
 | jitter | deck, benches/jitter.sp | period jitter, an estimate from .noise |
-| cmp | deck, benches/cmp.sp | one comparator, biased by a cascoded sink as in lasrc_vi, on a slow ramp and on the plate's 7.5 mV/ns ramp from -VHR, loaded by the gates that SETB drives and 40 fF of wire: trip level (its 20-seed sigma is the offset), gain, delay, current |
-| core | deck, benches/core.sp (signoff/lasrc_loop.toml) | the drawn timing loop alone, extracted, with kit-mirror bias: Ron term |
+| cmp | deck, benches/cmp.sp | one comparator on VDDL from lasrc_ldo, biased by a cascoded sink as in lasrc_vi, on a slow ramp and on the plate's 7.5 mV/ns ramp from -VHR, loaded by the gates that SETB drives and the SETB wire: trip level (its 20-seed sigma is the offset), gain, delay, current |
+| core | deck, benches/core.sp (signoff/lasrc_loop.toml) | the drawn timing loop alone, extracted, on a 1.0 V source for VDDL, with kit-mirror bias: Ron term |
 | standby | deck, benches/standby.sp | supply current and CLK_OUT with EN low, from rest |
-| ldo | deck, benches/ldo.sp | lasrc_ldo with its decoupling and a copy of the timing loop's load: phase margin at the hold and running loads (Tian's double injection), VDDL, line over 1.08 to 1.32 V, dip on an edge, EN to EN_L from rest |
+| ldo | deck, benches/ldo.sp | lasrc_ldo with its decoupling and a copy of the timing loop's load (25 uA running, 0.65 pC an edge, from the oscillator's runs): phase margin at the hold and running loads (Tian's double injection), VDDL, line over 1.08 to 1.32 V, dip on an edge, EN to EN_L from rest |
 | out | deck, benches/out.sp | lasrc_out from a 1.0 V VDDL source: rise and fall delays and their difference over VDDL 0.97 to 1.03 V, static current, CLK_OUT with EN low, no early edge while VDDL rises |
 | model | command, benches/model.py | the model's parameters from the dac and loopcell decks, the model in Icarus and the whole oscillator at the typical trim code: error_pct |
 | model_sweep | command, benches/model_sweep.py | the model's parameters again, all 128 codes in Icarus: DNL, smallest and largest step of the frequency |
@@ -274,9 +277,15 @@ files into tests/cases for the logic bench.
 | rules | command, python3 -m lasrc.rules (signoff/lasrc_loop.toml) | on the drawn GDS, the largest distance from an N+ area outside a well to a substrate tie (the kit's LU.b, at most 20 um) and the spacing faults beside wide lines on Metal1 to Metal5 and TopMetal2 |
 
 Every whole-oscillator run starts from an operating point with the latch in a defined state and
-lasts 0.5 us, the cycles from 0.2 us on measured; the start-up run starts from rest with EN rising
-at 100 ns and lasts 1.3 us; its first edge is the first full-swing rise followed by a period within
-10% of the settled run's. The trim bench runs up to 8 of them for its full search and 2 more for
+lasts 0.5 us, the cycles from 0.2 us on measured. Since the operating point finds lasrc_ldo at the
+loop's static load, which is about 25 uA below its running load (design review R22), each such
+run is two transients: the first takes VDDL's level at the operating point, holds VDDL there from
+an ideal source with the pass device off and finds the running load (0.25 us, or as long as the
+measured run where the clock is slow); the second, measured, draws that step from VDDL by a bench
+source until a quarter period before the first rise, so that the regulator starts at the running
+load. lasrc is the same in both, and the vddl_settle rows judge VDDL's movement over each measured
+window. The start-up run starts from rest with EN rising at 100 ns and lasts 1.3 us; its first
+edge is the first full-swing rise followed by a period within 10% of the settled run's. The trim bench runs up to 8 of them for its full search and 2 more for
 the reach at codes 0 and 127; a drift or supply point runs 5 (two probes, the predicted code and
 its neighbour, and the measurement), since drift and supply predict the trimmed code instead of
 searching.

@@ -9,17 +9,20 @@ shortest bench ran once at each crossing, on the schematic, outside CI:
 make crossings
 ```
 
-which runs `signoff sim crossings/lasrc.toml loop dac cmp loopcell osc` at the five crossings with
-no mismatch samples (`--samples 0`), into build/crossings/. The run recorded here was made on
-2026-12-25 from the design whose steering switches sit in a well of their own on ICH and whose
-V-to-I master and copies are at W/L 6, with CT at 50.6 um; the drawn core's extracted netlist stands
-in place of the timing loop's schematic (the crossings configuration includes signoff/lasrc.toml,
-so every bench that holds lasrc_loop simulates the extraction; the cmp deck simulates the
-comparator's schematic with its estimated wire loads). The run before it, on 2026-12-24 with the
-steering switches in the VDD well, left the DAC stack margin at 97 mV (ss_cold_low) and 80 mV
-(ss_bcs); an earlier run still, on the first-cut comparator and the loop's schematic, missed the
-comparator's gain (332 at ff_hot_low) and delay and the plate leakage at ff_wcs (0.506%). Those
-cases now pass.
+which runs `signoff sim crossings/lasrc.toml loop dac cmp loopcell osc ldo` at the five crossings
+with no mismatch samples (`--samples 0`), into build/crossings/. The run recorded here was made on
+2026-12-25 from the design with the whole timing loop on VDDL from lasrc_ldo (72 pF of
+decoupling, a 350 um pass device) and lasrc_out back to VDD, CT at 50.4 um, and the op-amp's
+Miller network at 3.45 pF and 13 kOhm; the drawn core's extracted netlist stands in place of the
+timing loop's schematic (the crossings configuration includes signoff/lasrc.toml, so every bench
+that holds lasrc_loop simulates the extraction; the cmp deck simulates the comparator's schematic
+with its estimated wire loads, on lasrc_ldo). The osc bench starts the regulator at the loop's
+running load, as every whole-oscillator run does (README, Benches). The run before it, the same
+day with the op-amp's Miller network at 2.4 pF and 16 kOhm, gave the V-to-I loop 38.8 degrees at
+ff_cold_high (doc/failures.md, "V-to-I loop at the fast, cold, high-supply crossing"); its
+oscillator frequencies lay within 0.07% of those below and its first edge at ff_wcs came at 861 ns;
+its other figures are not compared here. Earlier runs, with the loop on VDD, are in the git
+history of this file.
 
 | crossing | process | supply | temperature | passives |
 |---|---|---|---|---|
@@ -36,34 +39,41 @@ repeated here; the frequencies show where the trim has to take each crossing.
 
 | figure (row, limit) | ss_cold_low | ff_hot_low | ff_cold_high | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| oscillator at code 57, MHz (osc_corners, 12 to 21) | 15.78 | 19.88 | 19.47 | 18.55 | 14.15 |
-| duty, % (47 to 53) | 51.83 | 51.42 | 50.91 | 52.15 | 50.71 |
-| first full-swing edge, ns (at most 1000) | 428 | 495 | 446 | 354 | 793 |
-| NA/NB gap, ps (at least 0) | 488 | 301 | 184 | 489 | 194 |
-| DAC smallest step, LSB (at least 0) | 0.9994 | 0.995 | 0.999 | 0.9998 | 0.993 |
-| DAC largest DNL, LSB (at most 0.5) | 0.0006 | 0.026 | 0.001 | 0.0006 | 0.037 |
-| DAC largest step, % (at most 0.6) | 0.543 | 0.525 | 0.527 | 0.542 | 0.525 |
-| DAC stack margin while running, mV (osc bench) | 121.7 | 169 | 127 | 125.9 | 151 |
-| DAC stack margin at DC through a PA replica, mV (dac_headroom, at least 100) | 122.0 | 169 | 127 | 121.6 | 151 |
-| loop phase margin, deg (at least 45) | 64.5 | 47.7 | 54.5 | 58.0 | 68.9 |
-| loop step overshoot, % | 1.3 | 17.4 | 9.6 | 6.4 | 0 |
-| plate leakage, % of ICH (plate_leakage, at most 0.5) | 0.003 | 0.24 | 0.009 | 0.003 | 0.30 |
-| Ron term, % of T (ron_term, at most 2) | 1.44 | 1.93 | 1.12 | 1.53 | 1.29 |
-| comparator delay in the loop, ns | 0.94 | -0.05 | 0.66 | 1.23 | -0.74 |
-| driver delay in the loop, ns | 1.05 | 0.67 | 0.43 | 1.05 | 0.47 |
-| comparator gain (comparator_gain, at least 400) | 7,535 | 6,860 | 13,348 | 6,687 | 11,162 |
-| comparator delay, cmp deck, ns (comparator_delay, at most 0.8) | 0.11 | -0.08 | 0.28 | 0.67 | -2.61 |
+| oscillator at code 57, MHz (osc_corners, 12 to 21) | 15.84 | 19.85 | 19.32 | 18.63 | 14.38 |
+| duty, % (47 to 53) | 51.14 | 50.84 | 50.87 | 51.32 | 50.62 |
+| first edge after EN, ns (startup, at most 1000) | 641 | 653 | 496 | 567 | 884 |
+| NA/NB gap, ps (at least 0) | 364 | 208 | 215 | 364 | 208 |
+| VDDL's movement over the measured window, mV (vddl_settle, at most 1) | 0.021 | 0.027 | 0.119 | 0.013 | 0.304 |
+| DAC smallest step, LSB (at least 0) | 0.999 | 0.994 | 0.999 | 0.999 | 0.992 |
+| DAC largest DNL, LSB (at most 0.5) | 0.001 | 0.026 | 0.001 | 0.001 | 0.036 |
+| DAC largest step, % (at most 0.6) | 0.543 | 0.525 | 0.526 | 0.542 | 0.524 |
+| DAC stack margin while running, mV (osc bench) | 121.7 | 169.0 | 127.2 | 129.1 | 150.9 |
+| DAC stack margin at DC through a PA replica, mV (dac_headroom, at least 100) | 122.0 | 169.3 | 127.3 | 121.6 | 151.0 |
+| ICH's change over 1.08 to 1.32 V, % (ich_supply, at most 0.05) | 0.013 | 0.027 | 0.011 | 0.013 | 0.009 |
+| V-to-I loop phase margin, deg (at least 45) | 72.1 | 49.4 | 61.8 | 65.5 | 74.1 |
+| V-to-I loop step overshoot, % | 0 | 15.7 | 4.3 | 2.4 | 0 |
+| plate leakage, % of ICH (plate_leakage, at most 0.5) | 0.005 | 0.26 | 0.011 | 0.005 | 0.28 |
+| Ron term, % of T (ron_term, at most 2) | 1.20 | 1.48 | 1.14 | 1.28 | 1.28 |
+| comparator gain (comparator_gain, at least 400) | 5,103 | 4,960 | 6,092 | 4,457 | 5,369 |
+| comparator delay, cmp deck, ns (comparator_delay, at most 0.8) | 0.10 | -0.24 | 0.29 | 0.66 | -3.13 |
+| lasrc_ldo phase margin, hold and running load, deg (ldo_stability, at least 45) | 100.9, 112.1 | 109.0, 107.2 | 50.4, 50.3 | 93.7, 103.4 | 59.9, 60.0 |
+| VDDL over 1.08 to 1.32 V, mV (ldo_line, at most 2) | 0.32 | 0.69 | 0.27 | 0.32 | 0.74 |
+| VDDL's dip on an edge, mV (ldo_dip, at most 10) | 8.84 | 8.56 | 8.34 | 8.85 | 8.61 |
+| EN to EN_L, us (ldo_start, at most 0.3) | 0.274 | 0.248 | 0.143 | 0.260 | **0.510** |
+| VDDL's peak in the start, V | 1.048 | 1.014 | 1.129 | 1.052 | 1.001 |
+| pass device's saturation margin at the running load, mV | -34 | -79 | 209 | -34 | 167 |
 
 A negative comparator delay is an edge before the ramp reaches VHR: the slope lead, set by an
 rppd and a cap_cmim, is largest with the slow passives (ff_wcs) and smallest with the fast ones.
+The pass device works in triode at the low-supply crossings (81 mV of dropout against a vdss of
+about 87 mV at -40 C); VDDL holds there all the same (ldo_line).
 
 ## What failed
 
-Nothing in this run: the oscillator started and ran at every crossing, and every figure meets
-its row. The thinnest are the loop's phase margin at ff_hot_low (47.7 degrees against 45, 56.7
-before the V-to-I master went to W/L 6) and the Ron term there (1.93% against 2%).
-
-The DAC stack margin of the run before (97 mV at ss_cold_low, 80 mV at ss_bcs) is closed by the
-steering switches' own well: PA's Vsg no longer carries the body effect of a VDD well, so the
-ICH node, and with it the cascode's drain, sits about 50 mV lower at ss (doc/failures.md, "DAC
-stack margin at the crossings").
+lasrc_ldo's start at ff_wcs: VDDL is good 0.51 us after EN against the plan's 0.3 us, since the
+worst-case passives lower its resistor-set bias and with it the amplifier and the preset; the
+oscillator's first edge still comes 884 ns after EN, inside the 1 us of the startup row. It stands
+in signoff/pending as ldo_crossings. Every other figure meets its row at every crossing. The
+thinnest are the V-to-I loop's phase margin at ff_hot_low (49.4 degrees against 45), the
+regulator's phase margin at ff_cold_high (50.3 degrees) and the Ron term at ff_hot_low (1.48%
+against 2%).

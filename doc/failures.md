@@ -566,8 +566,86 @@ found no solution until the regulator's VDDL-good latch was given by .ic. The su
 read +0.12% at 1.08 V and +0.05% at 1.32 V at slow_cold, and the supply current 359.6 uA at typ
 (`signoff sim signoff/lasrc.toml supply --corner slow_cold`, `... trim --corner typ`).
 
-So the main line keeps the timing loop on VDD for now: lasrc_ldo (every ldo row met at the three
-corners), lasrc_out and the flatter bias chain are in it; the loop on VDDL with the redrawn core
-is in git branch vddl-loop (commit 4c94252), and its top level stays on the pending list as
-vddl_loop. What would close it: a running load equal to the static one, or a regulator whose
-proportional path carries the step (about 20 mS), neither found in this round.
+Fix (fifth attempt, on the benches): the benches now start the regulator at the loop's running
+load, which is what design review R22 names. Every run from an operating point is two transients
+(lasrc/bench.py, running_load): the first takes VDDL's level at the operating point, holds VDDL
+there from an ideal source through 1 mOhm with the pass device's gate at VDD, and takes the step
+from the operating point to the mean over the second whole period; the second, measured, run draws
+that step from VDDL by a bench source until a quarter period before the first rise, where the
+loop's edge charge starts. lasrc is the same in both. A first version held VDDL at 1.0 V rather
+than its own level: VDDL still moved 2.0 mV at fast_hot (0.59 mV at typ), because the loop's static
+load moves by about 1.7 uA a mV there (219.4 uA at 1.000 V, 202.5 uA at 0.990 V, with the pass
+device off), so the step taken at 1.0 V was about 4 uA short of the one at the operating level of
+0.9978 V (33.5 against 37.0 uA). Held at its own level the osc bench's VDDL moved 0.09 mV at typ
+and 0.006 mV at slow_cold, and a hand run of the measured transient at fast_hot with the 37.0 uA
+step 0.38 mV. lasrc_ldo's own start under the loop is judged by the start run from rest (first
+edge) and the ldo deck.
+
+
+## The regulator's edge dip with the loop's real edges
+
+What failed: the ldo deck drew the plan's 0.2 pC a driver edge and 8 uA of running load, and read
+a dip of 4.7 to 4.9 mV. The oscillator's own run on lasrc_ldo at fast_hot showed VDDL falling
+about 16 mV within a few ns at each half period's edges (17 mV peak to peak), about 0.65 pC on
+40 pF; the running load was 25 uA at typ, 22 at slow_cold and 37 at fast_hot (the held runs of
+the osc bench). With the deck's load set to 25 uA and 0.78 pC the dip read 18.5 to 19.0 mV against
+10 mV.
+
+Cause: the latch and switch drivers at three times the plan's widths, and the comparators' output
+stages sized with them, take three to four times the plan's charge a half period.
+
+Fix: the ldo deck's load is now the measured one (25 uA, 0.65 pC, the largest edge charge), and
+the decoupling is 72 pF (a second PMOS capacitor of 660 um by 4 um): 8.6 to 8.8 mV. With 72 pF
+the start slowed (VDDL good 0.30 to 0.35 us after EN, the pass device's gate already at 0.52 V at
+slow_cold), so the pass device went from 250 to 350 um (70:1 from its diode), which took the start
+to 0.16 to 0.27 us but overshot to 1.17 V at fast_hot, since the integrator's preset now asked for
+1.4 times the hold load; the preset's replica at 0.7 times its current (both its sources scaled)
+brought the peak to 1.04 to 1.11 V with VDDL good 0.19 to 0.29 us after EN (hand runs of the ldo
+deck at the three corners; the phase margin 55 to 119 degrees at both loads).
+
+## Bench decks left behind by the loop's move to VDDL
+
+What failed, in the first whole `signoff run` with the loop on VDDL (on the working tree,
+2026-12-25):
+1. the drawn core's own bench (core deck, signoff/lasrc_loop.toml) found no cycle at fast_hot: both
+   comparator outputs sat low and both plates charged to the supply;
+2. signoff refused the comparator rows: the cmp deck held the comparator on a 1.0 V source and used
+   no {vdd}, while the rows are judged at each corner's supply;
+3. the standby deck stopped at slow_cold with 'timestep too small' at the supply's branch about
+   1.1 us into its run;
+4. the planted fault that swaps R1 and R2 in lasrc_vi (a loop several times slower) no longer
+   failed osc_typ but stopped the osc bench: the held run that finds the running load saw only
+   two rises in its 0.25 us.
+
+Causes: (1) the core deck still fed each comparator 10 uA, twice what lasrc_vi's sinks give it since
+the comparators' bias diode went to one unit; (2) the comparator's rail in the macro is VDDL from
+lasrc_ldo, which the deck did not hold; (3) Gear's steps at slow_cold, as in the whole-oscillator
+runs before; (4) the held run's fixed length.
+
+Fixes: (1) the core deck's sinks at 5 uA (Ron term 1.79% at fast_hot by hand); (2) the cmp deck now
+runs the comparator on lasrc_ldo from the corner's supply, with a 0 V ammeter so that its current
+figures stay the comparator's. On that rail the gain, taken on v(inn) behind the 1 kOhm, read
+-6,276 at fast_hot: while the output falls, the comparator's kickback moves v(inn) back by about
+the 30 uV that the whole 0.6 to 0.4 swing takes. Trip level and gain are now taken on the ramp as
+applied (4,874 to 5,782 at the three corners, against at least 400); (3) the trapezoidal rule in
+the standby deck (0.0038 uA at slow_cold by hand); (4) a held run that sees fewer than three rises
+is run again as long as the measured run (tests/test_bench.py).
+
+## V-to-I loop at the fast, cold, high-supply crossing
+
+What failed: `make crossings` on the design with the loop on VDDL (2026-12-25) gave the op-amp and
+V-to-I loop 38.8 degrees of phase margin at ff_cold_high (ff, 1.32 V, -40 C, best-case passives),
+crossing at 43 MHz with 29% of overshoot on its step, against at least 45 (60.0 to 67.5 at the
+three corners).
+
+Cause: above the Miller zero the loop's gain is the op-amp's first-stage gm times RZ times the
+V-to-I stage's gain, and at that crossing all three are at their highest, so the loop crossed well
+above the 13 to 20 MHz that Cc sets elsewhere.
+
+Attempts (loop deck, hand runs at ff_cold_high, then `signoff sim` of the loop bench at the
+corners and crossings):
+1. Cc alone at 3.1, 3.45 and 4.5 pF with RZ 16 kOhm: 41.2, 43.0 and 45.6 degrees, the crossover
+   still 42 MHz;
+2. Cc 3.45 pF with RZ 11 kOhm: 63.5 degrees there, but 45.0 at fast_hot and 34.0 at ff_hot_low;
+3. Cc 3.45 pF with RZ 13 kOhm: 60.7 to 77.5 degrees at the three corners and 49.4 to 74.1 at the
+   five crossings. Kept.
