@@ -265,7 +265,7 @@ files into tests/cases for the logic bench.
 | loop | deck, benches/loop.sp | phase margin of the op-amp and V-to-I loop, and a step response |
 | loopcell | deck, benches/loopcell.sp | leakage, Ron term, injection and delays of the timing loop, on a 1.0 V source for VDDL |
 | jitter | deck, benches/jitter.sp | period jitter, an estimate from .noise |
-| cmp | deck, benches/cmp.sp | one comparator on VDDL from lasrc_ldo, biased by a cascoded sink as in lasrc_vi, on a slow ramp and on the plate's 7.5 mV/ns ramp from -VHR, loaded by the gates that SETB drives and the SETB wire: trip level (its 20-seed sigma is the offset), gain, delay, current |
+| cmp | deck, benches/cmp.sp | one comparator on a source at VDDL's level (moving 3 mV/V with the supply, as lasrc_ldo's VDDL does), biased by a cascoded sink as in lasrc_vi, on a slow ramp and on the plate's 7.5 mV/ns ramp from -VHR, loaded by the gates that SETB drives and the SETB wire: trip level (its 20-seed sigma is the offset), gain, delay, current |
 | core | deck, benches/core.sp (signoff/lasrc_loop.toml) | the drawn timing loop alone, extracted, on a 1.0 V source for VDDL, with kit-mirror bias: Ron term |
 | standby | deck, benches/standby.sp | supply current and CLK_OUT with EN low, from rest |
 | ldo | deck, benches/ldo.sp | lasrc_ldo with its decoupling and a copy of the timing loop's load (25 uA running, 0.65 pC an edge, from the oscillator's runs): phase margin at the hold and running loads (Tian's double injection), VDDL, line over 1.08 to 1.32 V, dip on an edge, EN to EN_L from rest |

@@ -16,7 +16,8 @@ decoupling, a 350 um pass device) and lasrc_out back to VDD, CT at 50.4 um, and 
 Miller network at 3.45 pF and 13 kOhm; the drawn core's extracted netlist stands in place of the
 timing loop's schematic (the crossings configuration includes signoff/lasrc.toml, so every bench
 that holds lasrc_loop simulates the extraction; the cmp deck simulates the comparator's schematic
-with its estimated wire loads, on lasrc_ldo). The osc bench starts the regulator at the loop's
+with its estimated wire loads, in that run on lasrc_ldo; the deck has since gone back to a
+source at VDDL's level, since the regulator's mismatch entered the comparator's offset). The osc bench starts the regulator at the loop's
 running load, as every whole-oscillator run does (README, Benches). The run before it, the same
 day with the op-amp's Miller network at 2.4 pF and 16 kOhm, gave the V-to-I loop 38.8 degrees at
 ff_cold_high (doc/failures.md, "V-to-I loop at the fast, cold, high-supply crossing"); its

@@ -3,14 +3,17 @@
 lasrc is a trimmed 16 MHz RC oscillator for a microcontroller's system clock, delivered as a hard
 macro on IHP SG13G2 for a 1.2 V core supply (1.08 to 1.32 V, -40 to 85 C). After a production
 trim at 27 C and 1.2 V its frequency lies within 0.4% of 16.00 MHz. It needs a 0.40 V reference
-and a 7-bit trim code, and it draws about 385 uA while running at 16 MHz.
+and a 7-bit trim code, and it draws about 356 uA while running at 16 MHz at typ.
 
 The timing loop is a floating-capacitor relaxation oscillator. One MIM capacitor floats between
 two plates: a DAC current charges one plate up to VHR (0.10 V) while the other is grounded, and
 when the latch flips, the charged plate is grounded and the released one drops to minus VHR, so
 no discharge time enters the period. VHR and the charging current both come from the reference
 through the same rppd string, so the frequency is set by that string, the capacitor and the
-DAC's mirror ratio, to first order f = m(code) / (4 R2 CT).
+DAC's mirror ratio, to first order f = m(code) / (4 R2 CT). The whole timing loop (comparators,
+latch and switch drivers) runs on an internal rail, VDDL = 2.5 x VREF (about 1.0 V), from a
+regulator inside the macro, so that the delays in the period do not follow VDD; a level shifter
+brings the clock back to VDD at CLK_OUT.
 
 ## Pins
 
@@ -122,12 +125,15 @@ The curves are written by `make datasheet-plots` (doc/plots.py) from the runs of
 both follow it, but the comparators' and DAC's operating points do. VREF drives only an op-amp
 input gate; every bench feeds it through 1 kOhm.
 
-**Enable.** Raise EN with the supply up and VREF settled. The bias settles, a start-up timer of
-about 0.5 us holds both plates grounded, and the first full-swing edge follows within 0.54 us of
-EN at every corner. With EN low every branch is off and CLK_OUT is low.
+**Enable.** Raise EN with the supply up and VREF settled. The regulator brings VDDL up and
+raises the loop's enable once VDDL is within 5% of its level (0.19 to 0.29 us after EN at the
+three corners, 0.51 us at the fast-transistor, slow-passive crossing), VDDL peaking at 1.04 to
+1.11 V on the way; the bias settles, a start-up timer of about 0.5 us from the loop's enable holds
+both plates grounded, and the first edge follows within 0.72 us of EN at every corner (0.88 us at
+the crossings). With EN low every branch is off, VDDL is pulled to VSS and CLK_OUT is low.
 
 **Trim.** TRIM[6:0] raises the frequency with the code, by at most 0.55% a step. Code 57 is the
-typical die's 16 MHz; the slow process corner trims near code 107 and the fast one near code 12.
+typical die's 16 MHz; the slow process corner trims near code 109 and the fast one near code 11.
 Hold the code static while the clock is in use; the trim logic below waits SETTLE tester clocks
 after each change before it counts.
 
