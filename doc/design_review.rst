@@ -9,7 +9,8 @@ clone of commit c2092f8) on the design whose timing loop is the drawn core's ext
 of R7, R8, R9, R16, R17 and S1 name the CI run of commit a08b521, which added the model, the trim
 logic and its flow and gave the same transistor figures. R12 to R17
 come from the second review, held after the first circuit landed; R18 to R22 from the third,
-on the regulated rail, whose states name the runs given in each row.
+on the regulated rail, whose states name the CI run of commit 9bea416 (the whole loop on VDDL)
+and the other runs given in each row.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +164,7 @@ on the regulated rail, whose states name the runs given in each row.
        fast start; the hold released by the timer started at EN_L, which the VDDL-good detector
        raises.
      - ldo bench (pm_deg at the hold and the running load, good_us); startup row
-     - Closed: lasrc_ldo meets ldo_stability (55.2 to 119.3 degrees at the hold and the running load), ldo_start (0.19 to 0.29 us), ldo_line and ldo_dip at the three corners, with the deck's load now the loop's measured one (25 uA running, 0.65 pC an edge; 72 pF of decoupling, a 350 um pass device); the whole loop runs on VDDL with EN_L as its enable, and the start run from rest gives the first edge 594 to 718 ns after EN (startup row). The crossings are in doc/crossings.md (CIREF_CROSS).
+     - Closed: lasrc_ldo meets ldo_stability (55.2 to 119.3 degrees at the hold and the running load), ldo_start (0.19 to 0.29 us), ldo_line and ldo_dip at the three corners, with the deck's load now the loop's measured one (25 uA running, 0.65 pC an edge; 72 pF of decoupling, a 350 um pass device); the whole loop runs on VDDL with EN_L as its enable, and the start run from rest gives the first edge 596 to 720 ns after EN (startup row). At the crossings (`make crossings`, doc/crossings.md) VDDL is good 0.51 us after EN at ff_wcs, on signoff/pending as ldo_crossings.
    * - R19
      - CLK_OUT has no defined state in standby, and at the next enable the level shifter can
        switch before any trip, which the first-edge figure would count.
@@ -172,7 +173,7 @@ on the regulated rail, whose states name the runs given in each row.
        followed by a period within 10% of the settled one.
      - out bench (standby_clk_v, no_early_edge); osc bench's first edge with a measure test that
        holds a spurious early edge
-     - Closed: the out bench holds CLK_OUT at 5.4 uV or less with EN low and sees no early edge while VDDL comes up, at the three corners; measure.first_clock_edge refuses a lone early edge and a clock at half or twice the settled frequency (tests/test_measure.py), and the osc bench takes the first edge with it on the top level, where lasrc_out drives CLK_OUT; the standby deck reads CLK_OUT at 3.5 nV or less and the standby current at CIREF_SB.
+     - Closed: the out bench holds CLK_OUT at 5.4 uV or less with EN low and sees no early edge while VDDL comes up, at the three corners; measure.first_clock_edge refuses a lone early edge and a clock at half or twice the settled frequency (tests/test_measure.py), and the osc bench takes the first edge with it on the top level, where lasrc_out drives CLK_OUT; the standby deck reads the standby current at 0.004 to 0.44 uA with CLK_OUT low.
    * - R20
      - Drivers on a lower rail are slower and more supply-sensitive, so the slow corner's trimmed
        code moves up and the spare above it falls below 5%.
@@ -180,14 +181,14 @@ on the regulated rail, whose states name the runs given in each row.
      - VDDL about 1.0 V; drivers sized so that their delay at slow_cold on VDDL is at most 0.79 ns;
        VDDL within 2 mV over the supply; CT re-centred before the spares are judged.
      - trim_spare_high and trim_spare_low at every corner; ldo line_mv; supply row
-     - Closed: drivers three times as wide and the comparators' output stage with them take the in-loop driver delay to 0.78 ns at slow_cold on 1.0 V (hand runs, doc/failures.md, "Drivers slower on the regulated rail"); CT 50.4 um and TYP_CODE 57 on the redrawn core: trim_spare_high 5.05% (slow_cold, code 109), trim_spare_low 5.77% (fast_hot, code 11); ldo line_mv 0.32 to 0.69 mV.
+     - Closed: drivers three times as wide and the comparators' output stage with them take the in-loop driver delay to 0.78 ns at slow_cold on 1.0 V (hand runs, doc/failures.md, "Drivers slower on the regulated rail"); CT 50.4 um and TYP_CODE 57 on the redrawn core: trim_spare_high 5.02% (slow_cold, code 109), trim_spare_low 5.78% (fast_hot, code 11); ldo line_mv 0.32 to 0.69 mV.
    * - R21
      - The supply budget does not close with only the drivers on the rail.
      - High
      - The whole loop on VDDL; the V-to-I copies cascoded or sized so that ICH moves at most 0.05%
        over 1.08 to 1.32 V; a hand run with lasrc_ldo before any redraw.
      - supply row; dac bench ich_supply_pct
-     - Closed: supply row 0.020 to 0.050% at the three corners (worst +0.050% at fast_hot, 1.32 V; slow_cold +0.024% at 1.08 V) with the whole loop on VDDL; ich_supply 0.010 to 0.027%. The hand run with a first cut of lasrc_ldo (-0.076 and +0.148% at slow_cold) is in doc/failures.md.
+     - Closed: supply row -0.024 to +0.053% at the three corners (worst +0.053% at fast_hot, 1.08 V) with the whole loop on VDDL; ich_supply 0.010 to 0.027%. The hand run with a first cut of lasrc_ldo (-0.076 and +0.148% at slow_cold) is in doc/failures.md.
    * - R22
      - Benches start the regulator at the wrong load: the operating point sets VDDL at the static
        load and it moves while the frequency is measured.
@@ -197,4 +198,4 @@ on the regulated rail, whose states name the runs given in each row.
        load, the benches start the regulator at the running load; every whole-oscillator bench
        measures VDDL's movement over its window and fails the point beyond 1 mV.
      - osc bench vddl_settle_mv at every corner
-     - Closed: the benches start the regulator at the loop's running load (lasrc/bench.py: a held run finds the running load at VDDL's own level, the measured run draws it from VDDL by a bench source until a quarter period before the first rise; tests in tests/test_bench.py and tests/test_measure.py); VDDL moved at most 0.29 mV over any measured window (vddl_settle rows: osc, trim, supply, drift and range at every corner). Without that start it moved 17 to 25 mV, and four attempts on the regulator alone did not bring it within 1 mV (doc/failures.md, "VDDL moving while the benches measure").
+     - Closed: the benches start the regulator at the loop's running load (lasrc/bench.py: a held run finds the running load at VDDL's own level, the measured run draws it from VDDL by a bench source until a quarter period before the first rise; tests in tests/test_bench.py and tests/test_measure.py); VDDL moved at most 0.36 mV over any measured window (vddl_settle rows: osc, trim, supply, drift and range at every corner). Without that start it moved 17 to 25 mV, and four attempts on the regulator alone did not bring it within 1 mV (doc/failures.md, "VDDL moving while the benches measure").

@@ -45,7 +45,7 @@ device sizes and CT's side from the three netlists. CT is one cap_cmim with its 
 the switches sit beside the plates with plate wires of equal length, and each comparator's input
 pair, lead pair and second-stage pair are drawn as interdigitated ABBA halves with dummies, over
 their rppd loads interleaved segment by segment; the steering switches PA and PB sit in a well of
-their own tied to ICH. The drawn core is 24,741 um2 (from signoff's LVS of the drawn core,
+their own tied to ICH. The drawn core is 25,001 um2 (from signoff's LVS of the drawn core,
 2026-12-25).
 
 ![The drawn timing loop](doc/lasrc_loop_layout.png)
@@ -85,40 +85,39 @@ simulation includes and lasrc/__init__.py reads): the typical corner sits near
 ## Results
 
 The table is `spec/table.md` of `signoff run signoff/lasrc.toml` in the CI run on a clean clone of
-commit b115a04 (8 cores, 2026-12-25). The timing loop in every bench that holds it is the drawn
-core's extracted netlist; the op-amp, V-to-I block and DAC are schematics, and the comparator deck
-(the three comparator rows) simulates the comparator's schematic with the extraction's node totals
-as wire loads. signoff labels the whole configuration "on the schematic", since its kind is
-models. The model rows (model_agreement, model_dnl) are the real-number model's, with parameters
-from block runs at each corner; the logic and flow rows are the trim logic's, in Icarus and
-OpenROAD. Rows marked missed stand in `signoff/pending` with their reasons, so the run ends
-SIGNOFF OPEN, not SIGNOFF PASS. Against the run of commit a08b521 the bias chain changed (a
-second cascode on the DAC master's sink and one on the op-amp's second stage), which moved ICH 0.2%
-down and the supply figure from -1.02% to -0.95%; the rows from ich_supply on are new: ICH against
-the supply, and lasrc_ldo and lasrc_out, each judged by its own bench.
+commit 9bea416 (8 cores, 2026-12-25). The whole timing loop runs on VDDL from lasrc_ldo, and in
+every bench that holds it the loop is the drawn core's extracted netlist; the op-amp, V-to-I
+block, DAC, regulator and level shifter are schematics, and the comparator deck (the three
+comparator rows) simulates the comparator's schematic with the extraction's node totals as wire
+loads. signoff labels the whole configuration "on the schematic", since its kind is models. The
+model rows (model_agreement, model_dnl) are the real-number model's, with parameters from block
+runs at each corner; the logic and flow rows are the trim logic's, in Icarus and OpenROAD. Every
+row is met; the two stretch rows (jitter, drift within 1.5%) are printed as missed and gate
+nothing. The run ends SIGNOFF PASS; the project's own open items stand in `signoff/pending`.
+The rows from ich_supply on are the project's own, taken from the design budgets of the plan.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Frequency at the typical trim code, typical corner | at least 15.68, at most 16.32 | 15.98 | MHz | typ | 15.98 | 15.98 | met on the schematic |
-| Frequency at the typical trim code at every corner, within the trim's reach of 16 MHz | at least 12, at most 21 | 19.527 | MHz | fast_hot | 13.577 | 19.527 | met on the schematic |
-| Trimmed frequency error at 27 C and 1.2 V, each process corner | at least -0.4, at most 0.4 | -0.12363 | % | typ temp=27 vdd=1.2 | -0.12363 | 0.068723 | met on the schematic |
-| Drift from the 27 C trim over -40 to 85 C at 1.2 V | at least -3, at most 3 | 1.6855 | % | slow_cold temp=-40 vdd=1.2 | -0.7356 | 1.6855 | met on the schematic |
-| Drift from the 27 C trim over -40 to 85 C at 1.2 V (stretch) | at least -1.5, at most 1.5 | 1.6855 | % | slow_cold temp=-40 vdd=1.2 | -0.7356 | 1.6855 | missed on the schematic (stretch) |
-| Frequency change over 1.08 to 1.32 V at 27 C, at the trimmed code | at least -0.75, at most 0.75 | -0.95194 | % | slow_cold temp=27 vdd=1.08 | -0.95194 | 0.57869 | missed on the schematic |
+| Frequency at the typical trim code, typical corner | at least 15.68, at most 16.32 | 15.975 | MHz | typ | 15.975 | 15.975 | met on the schematic |
+| Frequency at the typical trim code at every corner, within the trim's reach of 16 MHz | at least 12, at most 21 | 19.852 | MHz | fast_hot | 13.632 | 19.852 | met on the schematic |
+| Trimmed frequency error at 27 C and 1.2 V, each process corner | at least -0.4, at most 0.4 | -0.15424 | % | typ temp=27 vdd=1.2 | -0.15424 | 0.13772 | met on the schematic |
+| Drift from the 27 C trim over -40 to 85 C at 1.2 V | at least -3, at most 3 | 1.8254 | % | fast_hot temp=85 vdd=1.2 | -0.35979 | 1.8254 | met on the schematic |
+| Drift from the 27 C trim over -40 to 85 C at 1.2 V (stretch) | at least -1.5, at most 1.5 | 1.8254 | % | fast_hot temp=85 vdd=1.2 | -0.35979 | 1.8254 | missed on the schematic (stretch) |
+| Frequency change over 1.08 to 1.32 V at 27 C, at the trimmed code | at least -0.75, at most 0.75 | 0.053003 | % | fast_hot temp=27 vdd=1.08 | -0.023679 | 0.053003 | met on the schematic |
 | Trim DAC before trim: smallest step, every corner | at least 0 | 0.9939 | LSB | fast_hot | 0.9939 | 0.99976 | met on the schematic |
 | Trim DAC before trim: largest \|DNL\|, every corner | at most 0.5 | 0.030043 | LSB | fast_hot | 0.00064903 | 0.030043 | met on the schematic |
 | Trim DAC before trim: largest step as a share of frequency, every corner | at most 0.6 | 0.54342 | % | slow_cold | 0.52434 | 0.54342 | met on the schematic |
 | Trim DAC, 20-seed mismatch: smallest step | at least 0 | 0.87415 | LSB | typ sample 1 | 0.87415 | 0.99048 | met on the schematic |
 | Trim DAC, 20-seed mismatch: largest \|DNL\| | at most 0.5 | 0.12869 | LSB | typ sample 10 | 0.020167 | 0.12869 | met on the schematic |
 | Trim DAC, 20-seed mismatch: largest step as a share of frequency | at most 0.6 | 0.54388 | % | typ sample 1 | 0.53449 | 0.54388 | met on the schematic |
-| Trim reach below nominal: f(code 0) / f(typical trim code) - 1 | at most -20 | -22.404 | % | typ | -22.693 | -22.404 | met on the schematic |
-| Trim reach above nominal: f(code 127) / f(typical trim code) - 1 | at least 20 | 24.703 | % | typ | 24.703 | 24.965 | met on the schematic |
-| Output duty cycle, every corner | at least 47, at most 53 | 51.584 | % | slow_cold | 50.972 | 51.584 | met on the schematic |
-| First full-swing output edge after enable, every corner | at most 1000 | 539.93 | ns | fast_hot | 510.76 | 539.93 | met on the schematic |
-| Supply current at the typical corner, trimmed to 16 MHz | at most 400 | 384.6 | uA | typ temp=27 vdd=1.2 | 384.6 | 384.6 | met on the schematic |
-| Period jitter, rms (estimate from .noise) | at most 30 | 69.772 | ps | typ | 62.393 | 69.772 | missed on the schematic (stretch) |
-| Phase margin of the op-amp and V-to-I loop | at least 45 | 59.958 | deg | fast_hot | 59.958 | 67.539 | met on the schematic |
-| Model frequency against the transistors at the typical trim code | at least -0.5, at most 0.5 | 0.076364 | % | slow_cold | 0.028972 | 0.076364 | met on the schematic |
+| Trim reach below nominal: f(code 0) / f(typical trim code) - 1 | at most -20 | -22.244 | % | typ | -22.739 | -22.244 | met on the schematic |
+| Trim reach above nominal: f(code 127) / f(typical trim code) - 1 | at least 20 | 24.278 | % | typ | 24.278 | 24.794 | met on the schematic |
+| Output duty cycle, every corner | at least 47, at most 53 | 50.981 | % | slow_cold | 50.851 | 50.981 | met on the schematic |
+| First full-swing output edge after enable, every corner | at most 1000 | 719.97 | ns | slow_cold | 596.38 | 719.97 | met on the schematic |
+| Supply current at the typical corner, trimmed to 16 MHz | at most 400 | 356.38 | uA | typ temp=27 vdd=1.2 | 356.38 | 356.38 | met on the schematic |
+| Period jitter, rms (estimate from .noise) | at most 30 | 47.85 | ps | fast_hot | 42.345 | 47.85 | missed on the schematic (stretch) |
+| Phase margin of the op-amp and V-to-I loop | at least 45 | 60.712 | deg | fast_hot | 60.712 | 77.469 | met on the schematic |
+| Model frequency against the transistors at the typical trim code | at least -0.5, at most 0.5 | 0.40675 | % | fast_hot | 0.2884 | 0.40675 | met on the schematic |
 | Self-checking trim-search bench around the model: failed checks | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Reset test in Icarus: output bits unknown after reset | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Stock OpenROAD flow: routing and DRC violations | at most 0 | 0 |  | typ | 0 | 0 | met |
@@ -126,40 +125,41 @@ the supply, and lasrc_ldo and lasrc_out, each judged by its own bench.
 | Worst hold slack, slow corner, 5% derate | at least 0 | 0.223 | ns | typ | 0.223 | 0.223 | met |
 | Worst setup slack, fast corner, 5% derate | at least 0 | 6.3188 | ns | typ | 6.3188 | 6.3188 | met |
 | Worst hold slack, fast corner, 5% derate | at least 0 | 0.0927 | ns | typ | 0.0927 | 0.0927 | met |
-| One DAC unit's current over 20 mismatch seeds: sigma over mean | at most 0.0075 | 0.0039422 |  | typ, sigma/mean of 20 samples | 0.0039422 | 0.0039422 | met on the schematic |
+| One DAC unit's current over 20 mismatch seeds: sigma over mean | at most 0.0075 | 0.0039409 |  | typ, sigma/mean of 20 samples | 0.0039409 | 0.0039409 | met on the schematic |
 | Saturation margin of the DAC's most loaded stack, output through a PA replica | at least 100 | 114.48 | mV | slow_cold | 114.48 | 169.43 | met on the schematic |
-| Non-overlap of the grounding switches NA and NB | at least 0 | 193.43 | ps | fast_hot | 193.43 | 489.81 | met on the schematic |
-| Off-switch leakage into the released plate, share of ICH | at most 0.5 | 0.27481 | % | fast_hot | 0.0031169 | 0.27481 | met on the schematic |
-| Ron term of the grounding switches, share of the period | at most 2 | 1.4922 | % | fast_hot | 1.2682 | 1.4922 | met on the schematic |
-| Comparator gain, output from 0.6 to 0.4 VDD on a slow ramp | at least 400 | 8367.6 |  | slow_cold | 8367.6 | 9448 | met |
-| Comparator delay on the plate ramp (7.5 mV/ns) through VHR, loaded by the latch inputs and the SETB wire | at most 0.8 | 0.15721 | ns | fast_hot | -0.46377 | 0.15721 | met |
-| Comparator trip level over 20 mismatch seeds: sigma | at most 1.4 | 1.1643 | mV | typ, sigma of 20 samples | 1.1643 | 1.1643 | met |
-| Frequency at the typical trim code over 20 mismatch seeds: sigma over mean | at most 0.015 | 0.010478 |  | typ, sigma/mean of 20 samples | 0.010478 | 0.010478 | met on the schematic |
+| Non-overlap of the grounding switches NA and NB | at least 0 | 207.28 | ps | fast_hot | 207.28 | 363.86 | met on the schematic |
+| Off-switch leakage into the released plate, share of ICH | at most 0.5 | 0.25837 | % | fast_hot | 0.0056069 | 0.25837 | met on the schematic |
+| Ron term of the grounding switches, share of the period | at most 2 | 1.4785 | % | fast_hot | 1.1384 | 1.4785 | met on the schematic |
+| Comparator gain, output from 0.6 to 0.4 VDD on a slow ramp | at least 400 | 4811.9 |  | fast_hot | 4811.9 | 5742.6 | met |
+| Comparator delay on the plate ramp (7.5 mV/ns) through VHR, loaded by the latch inputs and the SETB wire | at most 0.8 | -0.13794 | ns | typ | -0.46351 | -0.13794 | met |
+| Comparator trip level over 20 mismatch seeds: sigma | at most 1.4 | 1.3105 | mV | typ, sigma of 20 samples | 1.3105 | 1.3105 | met |
+| Frequency at the typical trim code over 20 mismatch seeds: sigma over mean | at most 0.015 | 0.013335 |  | typ, sigma/mean of 20 samples | 0.013335 | 0.013335 | met on the schematic |
 | ICH at the typical trim code over 20 mismatch seeds, DC: sigma over mean | at most 0.01 | 0.009442 |  | typ, sigma/mean of 20 samples | 0.009442 | 0.009442 | met on the schematic |
-| Reach below the trimmed code: 1 - f(code 0) / f(trimmed code) | at least 5 | 5.7983 | % | fast_hot temp=27 vdd=1.2 | 5.7983 | 34.85 | met on the schematic |
-| Reach above the trimmed code: f(code 127) / f(trimmed code) - 1 | at least 5 | 5.4494 | % | slow_cold temp=27 vdd=1.2 | 5.4494 | 50.506 | met on the schematic |
-| Supply current with EN low, from a transient | at most 1 | 0.93724 | uA | fast_hot | 0.020728 | 0.93724 | met on the schematic |
-| Model sweep of all 128 codes: largest \|DNL\| in frequency | at most 0.5 | 0.15499 | LSB | fast_hot | 0.13454 | 0.15499 | met on the schematic |
-| ICH at the typical trim code over 1.08 to 1.32 V, DC: largest change from 1.2 V | at most 0.05 | 0.026964 | % | fast_hot | 0.010421 | 0.026964 | met on the schematic |
-| Phase margin of lasrc_ldo with its decoupling, at the hold load and at the running load | at least 45 | 55.586 | deg | fast_hot | 55.586 | 139.64 | met on the schematic |
-| VDDL's largest change from its level at 1.2 V over 1.08 to 1.32 V, running load | at most 2 | 0.81005 | mV | fast_hot | 0.38923 | 0.81005 | met on the schematic |
-| VDDL's dip on a switching edge of the loop's drivers | at most 10 | 4.858 | mV | slow_cold | 4.7116 | 4.858 | met on the schematic |
-| EN rising to EN_L, the loop's enable once VDDL is good, from rest | at most 0.3 | 0.25796 | us | slow_cold | 0.18547 | 0.25796 | met on the schematic |
+| Reach below the trimmed code: 1 - f(code 0) / f(trimmed code) | at least 5 | 5.7788 | % | fast_hot temp=27 vdd=1.2 | 5.7788 | 34.69 | met on the schematic |
+| Reach above the trimmed code: f(code 127) / f(trimmed code) - 1 | at least 5 | 5.0188 | % | slow_cold temp=27 vdd=1.2 | 5.0188 | 49.788 | met on the schematic |
+| Supply current with EN low, from a transient | at most 1 | 0.43579 | uA | fast_hot | 0.0038065 | 0.43579 | met on the schematic |
+| Model sweep of all 128 codes: largest \|DNL\| in frequency | at most 0.5 | 0.18089 | LSB | fast_hot | 0.14162 | 0.18089 | met on the schematic |
+| ICH at the typical trim code over 1.08 to 1.32 V, DC: largest change from 1.2 V | at most 0.05 | 0.026964 | % | fast_hot | 0.010383 | 0.026964 | met on the schematic |
+| Phase margin of lasrc_ldo with its decoupling, at the hold load and at the running load | at least 45 | 55.189 | deg | fast_hot | 55.189 | 119.34 | met on the schematic |
+| VDDL's largest change from its level at 1.2 V over 1.08 to 1.32 V, running load | at most 2 | 0.68813 | mV | fast_hot | 0.31696 | 0.68813 | met on the schematic |
+| VDDL's dip on a switching edge of the loop's drivers | at most 10 | 8.8392 | mV | slow_cold | 8.5955 | 8.8392 | met on the schematic |
+| EN rising to EN_L, the loop's enable once VDDL is good, from rest | at most 0.3 | 0.28669 | us | slow_cold | 0.18602 | 0.28669 | met on the schematic |
 | lasrc_out: rise and fall delays from CLK_L to CLK_OUT, largest difference over VDDL 0.97 to 1.03 V | at most 0.5 | 0.065962 | ns | slow_cold | 0.015855 | 0.065962 | met on the schematic |
+| VDDL's movement over the measured window (spread of its means over the periods), oscillator at the typical code | at most 1 | 0.33056 | mV | fast_hot | 0.0096854 | 0.33056 | met on the schematic |
+| VDDL's movement over the measured window, largest over the trim search's runs | at most 1 | 0.19028 | mV | fast_hot temp=27 vdd=1.2 | 0.10669 | 0.19028 | met on the schematic |
+| VDDL's movement over the measured window, largest over the supply bench's runs | at most 1 | 0.12549 | mV | fast_hot temp=27 vdd=1.08 | 0.10407 | 0.12549 | met on the schematic |
+| VDDL's movement over the measured window, largest over the drift bench's runs | at most 1 | 0.19984 | mV | fast_hot temp=85 vdd=1.2 | 0.10407 | 0.19984 | met on the schematic |
+| VDDL's movement over the measured window, largest over the range bench's runs | at most 1 | 0.36233 | mV | fast_hot | 0.034643 | 0.36233 | met on the schematic |
 
-The supply row is missed on the drawn core (-0.95% at 1.08 V at slow_cold, against 0.75%): the latch,
-the switch drivers and the comparators, whose delays follow the supply, hold it, since the bias chain
-now moves ICH by at most 0.027% over the supply. Four attempts on the loop are recorded in
-doc/failures.md. The plan's cure, the whole timing loop on VDDL from lasrc_ldo with lasrc_out back to
-VDD, is built and read +0.12% at slow_cold, but VDDL still moved 17 to 25 mV while the benches
-measured, which moved the model's agreement and the loop cell's figures, so it is kept in git branch
-vddl-loop and the row stands in signoff/pending with vddl_loop. The rows after the flow rows are the
-project's own, taken from the design budgets of the plan. The four planted faults were all caught.
+The supply row is met at every corner on the drawn core: the frequency moves -0.024 to +0.053%
+over 1.08 to 1.32 V against 0.75%, where the loop on VDD gave -0.95% at slow_cold. The four planted
+faults were all caught.
 
 The drawn timing loop, `signoff run signoff/lasrc_loop.toml` in the same CI run: DRC 0 errors in
-the kit's deck, LVS matched, 24,741 um2, the Ron term of the extracted core alone (core bench) 1.18
-to 1.92% of the period against at most 2%, the largest distance from N+ to a substrate tie 10.8 um
-against 20 um and no wide-line spacing fault (rules bench), and the cut plate wire caught by LVS.
+the kit's deck, LVS matched, 25,001 um2, the Ron term of the extracted core alone on a 1.0 V rail
+(core bench) 0.99 to 1.79% of the period against at most 2%, the largest distance from N+ to a
+substrate tie 10.8 um against 20 um and no wide-line spacing fault (rules bench), and the cut plate
+wire caught by LVS. SIGNOFF PASS.
 
 ## Getting started
 
@@ -177,15 +177,11 @@ make check    # the tests, the drawn core, then signoff run on every configurati
 matplotlib), runs the tests, draws the timing loop (`make layout`, which needs Magic and KLayout) and then runs
 `signoff run` on each configuration, printing the wall time of each and then the open items of
 `signoff/pending`. CI runs `.ci/run`, which installs any missing system tools first and then calls
-`make check`. In the CI run on a clean clone (8 cores, 2026-12-25, commit d786779) the whole of
-`.ci/run` took 29 minutes 16 seconds, with 1,659 s for signoff/lasrc.toml (1,511 s of spec checks
-and 148 s for the four faults) and 92 s for signoff/lasrc_loop.toml; its results table is the one
-above, figure for figure. The next run, on a clean clone of commit 9f41a5f (text changes only),
-gave the same table but took 35 minutes 59 seconds (1,989 s for signoff/lasrc.toml: 1,776 s of spec
-checks and 213 s of faults; 156 s for signoff/lasrc_loop.toml), and the run of b4c463b took 30
-minutes 34 seconds: the spec checks are bound by the machine's cores, the wall time moves from run
-to run by a fifth, and the plan's 30-minute aim is not held. It stands as ci_time in
-`signoff/pending`.
+`make check`. In the CI run on a clean clone of commit 9bea416 (8 cores, 2026-12-25) the whole of
+`.ci/run` took 55 minutes 30 seconds (3,216 s for signoff/lasrc.toml, 109 s for signoff/lasrc_loop.toml); its results table is the one above, figure for figure. That is over the
+plan's 30-minute aim (29 minutes 16 seconds on commit d786779, with the loop on VDD): every run of
+the oscillator from an operating point is now two transients (Benches), and the regulated rail adds
+its own nodes. It stands as ci_time in `signoff/pending`.
 
 ## Sign-off
 
@@ -198,7 +194,7 @@ configuration of its own, `signoff/lasrc_loop.toml` (kind analog): DRC, LVS, its
 netlist in the core bench (Ron term at every corner), the project's own rule bench, and the
 planted layout fault, a cut plate wire that LVS must catch. The last line of a run is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the
-pending list `signoff/pending`, each row with its reason. While the supply row is open, no
+pending list `signoff/pending`, each row with its reason. While any row stands there, no
 release can be cut. The planted faults are four: bit 6 of the DAC sized as 32 units (caught by
 dac_dnl, and through the model's ICH table by model_dnl), R1 and R2 swapped in lasrc_vi (caught by
 osc_typ), a cut plate wire in the drawn core (caught by LVS) and a search that keeps a bit whose

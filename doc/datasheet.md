@@ -34,77 +34,80 @@ extracted netlist in every whole-oscillator run; the op-amp, V-to-I block and DA
 Runs:
 
 - [CI] `signoff run signoff/lasrc.toml` and `signoff run signoff/lasrc_loop.toml` in the CI run
-  on a clean clone of commit b115a04 (2026-12-25).
-- [sweep], [drift] and [supply]: the three runs of `make datasheet-data` (model_sweep and dac;
-  drift at -40, -10, 27, 55 and 85 C; supply at 1.08, 1.14, 1.2, 1.26 and 1.32 V), 2026-12-25,
-  on commit 9f53aba, before the bias chain was made flat against the supply (ICH 0.2% lower, the
-  supply figure at slow_cold -0.95% at 1.08 V where those runs gave -1.02%); they have not been
-  made again on the present circuit.
+  on a clean clone of commit 9bea416 (2026-12-25).
+- [sweep]: the model_sweep and dac run of `make datasheet-data`, 2026-12-25, on the circuit of
+  that commit but for the op-amp's Miller network (2.4 pF and 16 kOhm then, 3.45 pF and 13 kOhm
+  now), which sets the V-to-I loop's dynamics and not its settled level. The temperature and
+  supply curves are older (see Curves).
 
 | parameter | condition | min | max | unit | basis | run |
 |---|---|---|---|---|---|---|
-| Frequency at the typical trim code (57) | typ | 15.980 | 15.980 | MHz | extracted loop | CI |
-| Frequency at the typical trim code (57) | every corner | 13.577 | 19.527 | MHz | extracted loop | CI |
-| Trimmed frequency error | 27 C, 1.2 V, each process corner | -0.124 | 0.069 | % | extracted loop | CI |
-| Drift from the 27 C trim | -40 to 85 C, 1.2 V | -0.74 | 1.69 | % | extracted loop | CI |
-| Frequency change with supply | 1.08 to 1.32 V, 27 C, trimmed | -0.95 | 0.58 | % | extracted loop | CI |
+| Frequency at the typical trim code (57) | typ | 15.975 | 15.975 | MHz | extracted loop | CI |
+| Frequency at the typical trim code (57) | every corner | 13.632 | 19.852 | MHz | extracted loop | CI |
+| Trimmed frequency error | 27 C, 1.2 V, each process corner | -0.154 | 0.138 | % | extracted loop | CI |
+| Drift from the 27 C trim | -40 to 85 C, 1.2 V | -0.36 | 1.83 | % | extracted loop | CI |
+| Frequency change with supply | 1.08 to 1.32 V, 27 C, trimmed | -0.024 | 0.053 | % | extracted loop | CI |
 | Trim step, largest, as share of frequency | every corner | 0.524 | 0.543 | % | schematic (DAC at DC) | CI |
 | Trim DAC DNL, largest | every corner | 0.0006 | 0.030 | LSB | schematic (DAC at DC) | CI |
 | Trim DAC DNL, largest, 20 mismatch seeds | typ | 0.020 | 0.129 | LSB | schematic (DAC at DC) | CI |
-| Trim reach, code 0 against code 57 | every corner | -22.69 | -22.40 | % | extracted loop | CI |
-| Trim reach, code 127 against code 57 | every corner | 24.70 | 24.97 | % | extracted loop | CI |
-| Untrimmed spread, sigma over mean | typ, code 57, 20 seeds | | 1.05 | % | extracted loop | CI |
-| Duty cycle | every corner | 50.97 | 51.58 | % | extracted loop | CI |
-| First full-swing edge after EN | every corner | 511 | 540 | ns | extracted loop | CI |
-| Supply current, running | typ, trimmed to 16 MHz | | 385 | uA | extracted loop | CI |
-| Standby current, EN low | every corner | 0.021 | 0.94 | uA | extracted loop | CI |
-| Period jitter, rms (estimate from .noise) | every corner | 62 | 70 | ps | extracted loop | CI |
-| V-to-I loop phase margin | every corner | 60.0 | 67.5 | deg | schematic | CI |
-| Model frequency against transistors | code 57, every corner | 0.029 | 0.076 | % | model | CI |
-| Model DNL in frequency, all 128 codes | every corner | 0.135 | 0.155 | LSB | model | CI |
+| Trim reach, code 0 against code 57 | every corner | -22.74 | -22.24 | % | extracted loop | CI |
+| Trim reach, code 127 against code 57 | every corner | 24.28 | 24.79 | % | extracted loop | CI |
+| Untrimmed spread, sigma over mean | typ, code 57, 20 seeds | | 1.33 | % | extracted loop | CI |
+| Duty cycle | every corner | 50.85 | 50.98 | % | extracted loop | CI |
+| First edge after EN | every corner | 596 | 720 | ns | extracted loop | CI |
+| Supply current, running | typ, trimmed to 16 MHz | | 356 | uA | extracted loop | CI |
+| Standby current, EN low | every corner | 0.004 | 0.44 | uA | extracted loop | CI |
+| Period jitter, rms (estimate from .noise) | every corner | 42 | 48 | ps | extracted loop | CI |
+| V-to-I loop phase margin | every corner | 60.7 | 77.5 | deg | schematic | CI |
+| VDDL, EN to the loop's enable | every corner | 0.19 | 0.29 | us | schematic (ldo deck) | CI |
+| VDDL over 1.08 to 1.32 V | every corner | 0.32 | 0.69 | mV | schematic (ldo deck) | CI |
+| Regulator phase margin, hold and running load | every corner | 55.2 | 119.3 | deg | schematic (ldo deck) | CI |
+| Model frequency against transistors | code 57, every corner | 0.29 | 0.41 | % | model | CI |
+| Model DNL in frequency, all 128 codes | every corner | 0.142 | 0.181 | LSB | model | CI |
 
-The supply figure misses the specification's 0.75% at slow_cold (-0.95% at 1.08 V): the latch,
-the switch drivers and the comparators, whose delays follow the supply, hold it; the bias chain
-no longer does (ICH moves at most 0.027% over 1.08 to 1.32 V, dac bench). The regulator that the
-plan puts under the whole timing loop, lasrc_ldo, and the level shifter back to VDD, lasrc_out,
-are built and meet their own rows (phase margin 55.6 to 139.6 degrees, VDDL within 0.81 mV over
-the supply, a 4.9 mV dip on an edge, VDDL good 0.19 to 0.26 us after EN; rise and fall of
-lasrc_out within 0.066 ns), but the top level does not use them yet: with the loop on VDDL the
-supply figure read +0.12% at slow_cold, while VDDL still moved 17 to 25 mV during the benches'
-measured window. The stretch figures of the specification are also missed: jitter (30 ps) and
-drift within 1.5% (1.69% at slow_cold at -40 C). The jitter
-figure is an estimate from .noise, since ngspice has no periodic noise analysis.
+Every row of the specification is met at the three corners. The stretch figures are missed:
+jitter (30 ps; 42 to 48 ps) and drift within 1.5% (1.83% at fast_hot at 85 C). The jitter
+figure is an estimate from .noise, since ngspice has no periodic noise analysis. At the crossings
+of the ranges (doc/crossings.md) every figure meets its row but the regulator's start at fast
+transistors with slow passives: VDDL good 0.51 us after EN against the plan's 0.3 us, the first
+edge 884 ns after EN.
 
 The standby current is taken from a transient that starts from rest with EN low, over its second
 microsecond (standby bench). CLK_OUT stays below 6 uV there at every corner.
 
 ## Area
 
-The drawn timing loop (capacitor, switches, comparators and latch) measures 24,741 um2, from
+The drawn timing loop (capacitor, switches, comparators and latch) measures 25,001 um2, from
 signoff's LVS of the drawn core (`signoff run signoff/lasrc_loop.toml`, [CI] run). The
-op-amp, V-to-I block and DAC are not drawn yet. `python3 -m lasrc.area 24741` sums the device
-footprints of their netlists (19,105 um2) and scales them by the drawn core's own ratio of area to
-footprint (4.12), which gives about 78,700 um2 more and about 103,500 um2 for the whole macro. The
-DAC's regular unit array should pack closer than the core, so this estimate is high.
+op-amp, V-to-I block, DAC, regulator and level shifter are not drawn yet. `python3 -m lasrc.area
+25001` sums the device footprints of their netlists (33,893 um2) and scales them by the drawn
+core's own ratio of area to footprint (4.05), which gives about 137,400 um2 more and about
+162,400 um2 for the whole macro. The regulator's 72 pF of MOS decoupling and the DAC's regular
+unit array should pack closer than the core, so this estimate is high.
 
 ## Curves
 
 ![Frequency against trim code](frequency_code.png)
 
-Frequency against trim code from the model at each corner ([sweep] run, commit 9f53aba). At typ
-the model read -22.38% at code 0 and +24.56% at code 127 against code 57, where the transistors
-gave -22.44% and +24.69% on that commit (range bench) and give -22.40% and +24.70% now ([CI] run). The model's DNL in frequency, 0.14 to 0.16 LSB, is mostly the
+Frequency against trim code from the model at each corner ([sweep] run). At typ the model read
+-22.16% at code 0 and +24.10% at code 127 against code 57, where the transistors give -22.24% and
++24.28% ([CI] run, range bench). The model's DNL in frequency, 0.14 to 0.18 LSB, is mostly the
 curve's own compression: the fixed delays are a larger share of the shorter periods at high codes.
 
 ![Trimmed frequency against temperature](frequency_temperature.png)
 
-Trimmed at 27 C and 1.2 V, then moved in temperature at 1.2 V ([drift] run of
-`make datasheet-data`, extracted loop).
+Trimmed at 27 C and 1.2 V, then moved in temperature at 1.2 V: from the [drift] run of commit
+9f53aba, with the timing loop on VDD. The run of `make datasheet-data` on the present circuit
+lost two of its fifteen points to signoff's 30-minute time-out while it shared the machine with a
+CI run, so this curve was not made again; the [CI] run's drift figures at -40 and 85 C are in the
+table above.
 
 ![Trimmed frequency against supply](frequency_supply.png)
 
-Trimmed at 1.2 V and 27 C, then moved in supply at 27 C ([supply] run of `make datasheet-data`,
-extracted loop). The dotted lines are the specification's 0.75%.
+Trimmed at 1.2 V and 27 C, then moved in supply at 27 C: from the [supply] run of commit 9f53aba,
+with the timing loop on VDD, where the frequency moved -1.02% at 1.08 V at slow_cold. With the loop
+on VDDL it moves -0.024 to +0.053% over 1.08 to 1.32 V ([CI] run); the curve was not made again.
+The dotted lines are the specification's 0.75%.
 
 ![Trim DAC DNL](dac_dnl.png)
 

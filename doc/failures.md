@@ -240,7 +240,7 @@ grounding switches were widened to 13 um, since the faster loop put the Ron term
 fast_hot in the core bench. Whole-oscillator transients on the extraction take about 2.3 times as
 long as on the schematic (100 s against 43 s for the loopcell deck, run by hand side by side).
 
-## Supply sensitivity on the drawn core (open)
+## Supply sensitivity on the drawn core (closed by the regulated rail)
 
 What failed: with the extraction in place of the schematic, the supply bench at slow_cold gave
 -1.10% at 1.08 V and +0.65% at 1.32 V against +-0.75% (`signoff run signoff/lasrc.toml`,
@@ -287,6 +287,11 @@ and switch drivers (0.45 points on the reading above). A rail below 1.08 V less 
 (about 0.95 V) would also take the switches' gate drive down and the Ron term at fast_hot to
 about 2.4% of T, so the grounding switches would have to widen or their last drivers stay on VDD
 behind level shifters. The row stays in signoff/pending with its best figure, -1.02%.
+
+Later fix: the whole timing loop on VDDL from lasrc_ldo, with the drivers three times as wide and
+NA/NB at 18 um (see "Drivers slower on the regulated rail", "Ron term of the drawn core with the
+switch gates on VDDL" and "VDDL moving while the benches measure"): the supply row reads -0.024 to
++0.053% at the three corners on the drawn core (CI run of commit 9bea416).
 
 ## Loop phase margin with the wider V-to-I master
 
