@@ -77,7 +77,7 @@ simulation includes and lasrc/__init__.py reads): the typical corner sits near
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V core supply and ground |
-| EN | input | enable, active high; low powers every branch down |
+| EN | input | enable, active high, low while the supply ramps; low powers every branch down |
 | VREF | input | 0.40 V reference, fed through 1 kOhm; no DC current is drawn |
 | TRIM0..TRIM6 | input | trim code, static, binary |
 | CLK_OUT | output | clock, drives 50 fF plus one standard-cell inverter |

@@ -20,7 +20,7 @@ brings the clock back to VDD at CLK_OUT.
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V core supply and ground |
-| EN | input | enable, active high; low powers every branch down |
+| EN | input | enable, active high, low while the supply ramps; low powers every branch down |
 | VREF | input | 0.40 V reference; the macro draws no DC current from it |
 | TRIM0..TRIM6 | input | trim code, binary, TRIM6 the most significant bit; static while running |
 | CLK_OUT | output | clock, full swing, for 50 fF plus one standard-cell inverter |
@@ -128,12 +128,15 @@ The curves are written by `make datasheet-plots` (doc/plots.py) from the runs of
 both follow it, but the comparators' and DAC's operating points do. VREF drives only an op-amp
 input gate; every bench feeds it through 1 kOhm.
 
-**Enable.** Raise EN with the supply up and VREF settled. The regulator brings VDDL up and
-raises the loop's enable once VDDL is within 5% of its level (0.19 to 0.29 us after EN at the
-three corners, 0.51 us at the fast-transistor, slow-passive crossing), VDDL peaking at 1.04 to
-1.11 V on the way; the bias settles, a start-up timer of about 0.5 us from the loop's enable holds
-both plates grounded, and the first edge follows within 0.72 us of EN at every corner (0.88 us at
-the crossings). With EN low every branch is off, VDDL is pulled to VSS and CLK_OUT is low.
+**Enable.** Hold EN low while the supply ramps, and raise it once VDD is within 1.08 to 1.32 V and
+VREF has settled. With EN high from power-up (tied to VDD, or rising with it) the oscillator may
+fail to start, because the bias start-up pulse comes only from a rising EN, and CLK_OUT can pulse
+high during the ramp. The regulator brings VDDL up and raises the loop's enable once VDDL is within
+5% of its level (0.19 to 0.29 us after EN at the three corners, 0.51 us at the fast-transistor,
+slow-passive crossing), VDDL peaking at 1.04 to 1.11 V on the way; the bias settles, a start-up
+timer of about 0.5 us from the loop's enable holds both plates grounded, and the first edge follows
+within 0.72 us of EN at every corner (0.88 us at the crossings). With EN low every branch is off,
+VDDL is pulled to VSS and CLK_OUT is low.
 
 **Trim.** TRIM[6:0] raises the frequency with the code, by at most 0.55% a step. Code 57 is the
 typical die's 16 MHz; the slow process corner trims near code 109 and the fast one near code 11.

@@ -661,3 +661,20 @@ corners and crossings):
 2. Cc 3.45 pF with RZ 11 kOhm: 63.5 degrees there, but 45.0 at fast_hot and 34.0 at ff_hot_low;
 3. Cc 3.45 pF with RZ 13 kOhm: 60.7 to 77.5 degrees at the three corners and 49.4 to 74.1 at the
    five crossings. Kept.
+
+## No start with EN high from power-up
+
+What failed: in hand runs of the whole macro on the present circuit (the timing loop as the drawn
+core's extraction, VDD and EN rising together from 0 V; not a bench of the project, and not run
+again for this note), CLK_OUT made no edge after EN_L rose at typ and slow_cold (3 us ramp), VBD
+sitting within 0.1 to 0.2 V of VDD; at fast_hot (20 ns ramp) the first edge came 884 ns after VDD
+passed 1.08 V. CLK_OUT also went high once during the ramp, before EN_L.
+
+Cause: the DAC master loop in lasrc_vi has a zero-current state that only the start-up boost
+breaks, and the boost pulse is EN and not delayed EN, its timer capacitor charged through XRDC
+only while EN is low with the supply up; with EN high from power-up the pulse never comes.
+lasrc_out's latch is cleared only while EN is low.
+
+Fix: none in the circuit. The datasheet's Enable paragraph and the EN row of both pins tables ask
+for EN low while the supply ramps; in that order the same runs started within 1 us at the three
+corners.
