@@ -199,9 +199,3 @@ and the other runs given in each row.
        measures VDDL's movement over its window and fails the point beyond 1 mV.
      - osc bench vddl_settle_mv at every corner
      - Closed: the benches start the regulator at the loop's running load (lasrc/bench.py: a held run finds the running load at VDDL's own level, the measured run draws it from VDDL by a bench source until a quarter period before the first rise; tests in tests/test_bench.py and tests/test_measure.py); VDDL moved at most 0.36 mV over any measured window (vddl_settle rows: osc, trim, supply, drift and range at every corner). Without that start it moved 17 to 25 mV, and four attempts on the regulator alone did not bring it within 1 mV (doc/failures.md, "VDDL moving while the benches measure").
-   * - P1
-     - EN high while VDD ramps: the bias start-up pulse never comes, the oscillator does not start, CLK_OUT can pulse high.
-     - High
-     - Datasheet and README: EN low while the supply ramps.
-     - No bench raises EN with VDD.
-     - Documented; circuit unchanged.

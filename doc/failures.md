@@ -676,5 +676,5 @@ only while EN is low with the supply up; with EN high from power-up the pulse ne
 lasrc_out's latch is cleared only while EN is low.
 
 Fix: none in the circuit. The datasheet's Enable paragraph and the EN row of both pins tables ask
-for EN low while the supply ramps; in that order the same runs started within 1 us at the three
-corners.
+for EN low while the supply ramps. Runs in that order, with EN rising 10 to 20 ns after VDD is
+up, started within 1 us at the three corners.
